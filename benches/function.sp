@@ -1,0 +1,26 @@
+* wilmatch-lna whole circuit in transient, -30 dBm tone at 2.4 GHz
+.param vdd=1.8
+.include spice/lna_top.spice
+.include spice/lna_ctrl.spice
+
+vdd vdd 0 {vdd}
+vtm_en tm_en_drive 0 0
+rtm_en tm_en_drive tm_en 1k
+vtm_sel tm_sel_drive 0 0
+rtm_sel tm_sel_drive tm_sel 1k
+
+* -30 dBm available from 50 ohm is 20 mV peak of EMF
+vsource emf 0 dc 0 sin(0 20m 2.4e9)
+rsource emf rf_in 50
+xtop rf_in rf_out det_out tm_en tm_sel vdd 0 lna_top
+cmixer rf_out 0 300f
+ctester det_out 0 10p
+
+.control
+tran 1p 12n 0 5p
+let out = v(rf_out)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.dat emf out
+.endc
+.end

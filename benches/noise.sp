@@ -1,0 +1,26 @@
+* wilmatch-lna noise figure at 2.4 GHz
+.param vdd=1.8
+.include spice/lna_top.spice
+.include spice/lna_ctrl.spice
+
+vdd vdd 0 {vdd}
+vtm_en tm_en_drive 0 0
+rtm_en tm_en_drive tm_en 1k
+vtm_sel tm_sel_drive 0 0
+rtm_sel tm_sel_drive tm_sel 1k
+
+* noiseless source resistor: its own noise is added at 290 K by the post script
+vsource emf 0 dc 0 ac 1
+rsource emf rf_in 50 noisy=0
+xtop rf_in rf_out det_out tm_en tm_sel vdd 0 lna_top
+cmixer rf_out 0 300f
+ctester det_out 0 10p
+
+.control
+noise v(rf_out) vsource lin 1 2.4e9 2.4e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum inoise_spectrum
+.endc
+.end

@@ -1,0 +1,31 @@
+* wilmatch-lna input compression at 2.4 GHz, tone sweep from -35 to -5 dBm
+.param vdd=1.8
+.include spice/lna_top.spice
+.include spice/lna_ctrl.spice
+
+vdd vdd 0 {vdd}
+vtm_en tm_en_drive 0 0
+rtm_en tm_en_drive tm_en 1k
+vtm_sel tm_sel_drive 0 0
+rtm_sel tm_sel_drive tm_sel 1k
+
+vsource emf 0 dc 0 sin(0 10m 2.4e9)
+rsource emf rf_in 50
+xtop rf_in rf_out det_out tm_en tm_sel vdd 0 lna_top
+cmixer rf_out 0 300f
+ctester det_out 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* EMF peaks for -35 to -5 dBm available, in 2 dB steps
+* 30 ns a level lets the buffer's coupling network settle after the DC shift of large tones
+foreach amplitude 11.25m 14.16m 17.83m 22.44m 28.25m 35.57m 44.78m 56.37m 70.96m 89.34m 112.5m 141.6m 178.3m 224.4m 282.5m 355.7m
+  alter @vsource[sin] = [ 0 $amplitude 2.4e9 ]
+  tran 1p 30n 0 5p
+  let out = v(rf_out)
+  wrdata level_$amplitude.dat emf out
+end
+.endc
+.end

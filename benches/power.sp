@@ -1,0 +1,25 @@
+* wilmatch-lna supply power in normal operation
+.param vdd=1.8
+.include spice/lna_top.spice
+.include spice/lna_ctrl.spice
+
+vdd vdd 0 {vdd}
+vtm_en tm_en_drive 0 0
+rtm_en tm_en_drive tm_en 1k
+vtm_sel tm_sel_drive 0 0
+rtm_sel tm_sel_drive tm_sel 1k
+
+vsource emf 0 dc 0
+rsource emf rf_in 50
+xtop rf_in rf_out det_out tm_en tm_sel vdd 0 lna_top
+cmixer rf_out 0 300f
+ctester det_out 0 10p
+
+.control
+tran 1n 20u 0 20n
+meas tran supply_current avg i(vdd) from=19u to=20u
+meas tran supply_v avg v(vdd) from=19u to=20u
+let power = -1000*supply_current*supply_v
+echo "power_mw = $&power"
+.endc
+.end

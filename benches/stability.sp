@@ -1,0 +1,41 @@
+* wilmatch-lna shunt-feedback loop, Tian's probe between out and fb
+.param vdd=1.8
+.include spice/lna_top.spice
+.include spice/lna_ctrl.spice
+
+vdd vdd 0 {vdd}
+vtm_en tm_en_drive 0 0
+rtm_en tm_en_drive tm_en 1k
+vtm_sel tm_sel_drive 0 0
+rtm_sel tm_sel_drive tm_sel 1k
+
+vsource emf 0 dc 0
+rsource emf rf_in 50
+xamp rf_in rf_out out fb det_out tm_en tm_sel vdd 0 lna_amp
+cmixer rf_out 0 300f
+ctester det_out 0 10p
+
+* probe: series voltage from out to fb, shunt current into out
+vprobe fb out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+ac dec 40 1e6 50e9
+let vx_v = v(out)
+let vy_v = v(fb)
+
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1e6 50e9
+let ix = 1 + i(vprobe)
+let iy = -i(vprobe)
+
+* T from the two injections, so the loop's bilateral paths are counted
+let tv = -ac1.vx_v/ac1.vy_v
+let ti = ix/iy
+let loop = (tv*ti - 1)/(tv + ti + 2)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop
+.endc
+.end

@@ -1,0 +1,136 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_core: cascoded common source with shunt feedback} 0 -520 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -400 -440 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -400 -400 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=fb}
+C {devices/ipin.sym} -400 -320 0 0 {name=p4 lab=vcas}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=ibp}
+C {devices/iopin.sym} -400 -240 0 0 {name=p6 lab=vdd_lna}
+C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+T {C_in 9 pF DC block, 7 ohm at 2.4 GHz; bottom plate on the gate} 30 -20 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=gate}
+
+C {devices/capa.sym} 0 140 0 0 {name=C2 m=1 value=75f footprint=1206 device="wire load"}
+T {wire load: C_in bottom plate to substrate, which the MIM model leaves out; goes when drawn} 30 130 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 0 110 0 0 {name=l3 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l4 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M1
+W=10
+L=0.15
+nf=2
+mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {M1 400 um at L 0.15: g_m 87 mS at 8.5 mA, 5 um fingers for gate resistance} 440 190 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l5 sig_type=std_logic lab=drain1}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l8 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
+W=10
+L=0.15
+nf=2
+mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {cascode as wide as M1 so its V_GS stays low and M1 keeps 0.3 V of V_DS} 440 -10 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=drain1}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R1
+W=5.73
+L=4.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {R_F 450 ohm sets R_in = (R_F + R_L) / (1 + g_m R_L) near 50 ohm} 830 -10 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R2
+W=5.73
+L=5.08
+model=res_high_po
+spiceprefix=X
+mult=3}
+T {R_L 120 ohm as three 360 ohm bars, so each carries 2 mA, 0.35 mA per um of width} 830 -310 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 800 -330 0 0 {name=l16 sig_type=std_logic lab=vdd_lna}
+C {devices/lab_pin.sym} 800 -270 0 0 {name=l17 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=M3
+W=10
+L=0.35
+nf=2
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {diode for the 100 uA of ibp; low-V_T device so ibp keeps 0.3 V at ss, -40 C} 1340 -310 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l19 sig_type=std_logic lab=vdd_lna}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l20 sig_type=std_logic lab=ibp}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l21 sig_type=std_logic lab=ibp}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l22 sig_type=std_logic lab=vdd_lna}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=M4
+W=10
+L=0.35
+nf=2
+mult=60
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {I_P 3 mA, 30 times the diode, so the core current holds when vdd_lna is low} 1340 -110 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l23 sig_type=std_logic lab=vdd_lna}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l24 sig_type=std_logic lab=ibp}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l25 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l26 sig_type=std_logic lab=vdd_lna}
+
+C {devices/capa.sym} 1300 140 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire load"}
+T {wire load on out, estimate; goes when drawn} 1330 130 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1300 110 0 0 {name=l27 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1300 170 0 0 {name=l28 sig_type=std_logic lab=vss}
+
+C {devices/capa.sym} 1600 140 0 0 {name=C4 m=1 value=30f footprint=1206 device="wire load"}
+T {wire load on the gate, estimate; goes when drawn} 1630 130 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1600 110 0 0 {name=l29 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1600 170 0 0 {name=l30 sig_type=std_logic lab=vss}
