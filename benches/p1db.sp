@@ -25,7 +25,7 @@ foreach amplitude 11.25m 14.16m 17.83m 22.44m 28.25m 35.57m 44.78m 56.37m 70.96m
   alter @vsource[sin] = [ 0 $amplitude 2.4e9 ]
   tran 1p 30n 0 5p
   let out = v(rf_out)
-  wrdata level_$amplitude.dat emf out
+  wrdata level_{$amplitude}.dat emf out
 end
 .endc
 .end

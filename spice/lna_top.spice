@@ -11,7 +11,7 @@ xamp rf_in rf_out out out det_out tm_en tm_sel vdd vss lna_amp
 cpad rf_in vss 350f
 
 * series inductor, Q of 10 at 2.4 GHz, outside the drawn core
-.param l_series=2.2n
+.param l_series=3.0n
 lseries rf_in series_mid {l_series}
 rseries series_mid in {2*3.14159265*2.4e9*l_series/10}
 

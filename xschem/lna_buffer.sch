@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l9 sig_type=std_logic lab=out}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2
 W=5
-L=0.5
+L=1
 nf=1
 mult=50
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {sink 50 times the vbn diode (W 5, L 0.5), 2.5 mA} 640 190 0 0 0.3 0.3 {}
+T {sink 50 times the vbn diode (W 5, L 1), 2.5 mA; L 1 halves its noise current against L 0.5} 640 190 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l12 sig_type=std_logic lab=vss}

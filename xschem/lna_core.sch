@@ -27,7 +27,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M1
 W=10
 L=0.15
 nf=2
-mult=40
+mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -47,7 +47,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
 W=10
 L=0.15
 nf=2
-mult=40
+mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R1
 W=5.73
-L=4.8
+L=5.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R2
 W=5.73
-L=5.08
+L=4.03
 model=res_high_po
 spiceprefix=X
 mult=3}
@@ -89,7 +89,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=M3
 W=10
 L=0.35
 nf=2
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -109,7 +109,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=M4
 W=10
 L=0.35
 nf=2
-mult=60
+mult=30
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

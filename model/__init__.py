@@ -1,0 +1,1 @@
+"""Measurement helpers for the wilmatch-lna ngspice benches."""
