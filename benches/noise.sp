@@ -17,7 +17,7 @@ cmixer rf_out 0 300f
 ctester det_out 0 10p
 
 .control
-noise v(rf_out) vsource lin 1 2.4e9 2.4e9
+noise v(rf_out) vsource lin 3 0.8e9 2.4e9
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ cmixer rf_out 0 300f
 ctester det_out 0 10p
 
 .save v(xtop.xamp.in) v(xtop.out) v(xtop.xamp.vdd_lna) v(rf_out) v(xtop.xamp.xcore.gate) v(xtop.xamp.vcas) v(xtop.xamp.vbb) v(xtop.xamp.ibp)
-.save @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xtop.xamp.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xamp.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xtop.xamp.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xamp.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xamp.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
@@ -38,6 +38,8 @@ meas tran ibp_v find v(xtop.xamp.ibp) at=10u
 * currents
 let core = 1000*@m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 meas tran core_ma find core at=10u
+let gm1 = 1000*@m.xtop.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+meas tran gm1_ms find gm1 at=10u
 let pmos_current = 1000*@m.xtop.xamp.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran pmos_ma find pmos_current at=10u
 let isolator_current = 1000*@m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[id]

@@ -20,6 +20,8 @@ ctester det_out 0 10p
 sp dec 40 10e6 20e9
 let s11_db = db(s_1_1)
 meas sp s11_max_db max s11_db from=0.8e9 to=2.5e9
+meas sp s11_0g8_db find s11_db at=0.8e9
+meas sp s11_1g6_db find s11_db at=1.6e9
 meas sp s11_2g4_db find s11_db at=2.4e9
 .endc
 .end

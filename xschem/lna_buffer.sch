@@ -32,7 +32,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1
 W=10
 L=0.15
 nf=2
-mult=20
+mult=28
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -42,7 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {follower 200 um: g_m 31 mS at 2.4 mA against 300 fF at 2.5 GHz (212 ohm); body on source in its own p-well over deep n-well, so no body effect} 640 -10 0 0 0.3 0.3 {}
+T {follower 280 um: g_m 45 mS at 3.4 mA against 300 fF at 2.5 GHz (212 ohm), and low enough output noise; body on source in its own p-well over deep n-well, so no body effect} 640 -10 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=vdd_lna}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l8 sig_type=std_logic lab=out}
@@ -52,7 +52,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2
 W=5
 L=1
 nf=1
-mult=50
+mult=70
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {sink 50 times the vbn diode (W 5, L 1), 2.5 mA; L 1 halves its noise current against L 0.5} 640 190 0 0 0.3 0.3 {}
+T {sink 70 times the vbn diode (W 5, L 1), 3.4 mA; L 1 lowers its noise current against L 0.5} 640 190 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l12 sig_type=std_logic lab=vss}

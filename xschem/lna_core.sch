@@ -37,7 +37,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {M1 400 um at L 0.15: g_m 87 mS at 8.5 mA, 5 um fingers for gate resistance} 440 190 0 0 0.3 0.3 {}
+T {M1 600 um at L 0.15: moderate inversion, so g_m stays near 85 mS at ss, 85 C for noise; 5 um fingers for gate resistance} 440 190 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l5 sig_type=std_logic lab=drain1}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -69,7 +69,7 @@ L=5.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {R_F 450 ohm sets R_in = (R_F + R_L) / (1 + g_m R_L) near 50 ohm} 830 -10 0 0 0.3 0.3 {}
+T {R_F 380 ohm sets R_in = (R_F + R_L) / (1 + g_m R_L) near 50 ohm} 830 -10 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -80,7 +80,7 @@ L=4.03
 model=res_high_po
 spiceprefix=X
 mult=3}
-T {R_L 120 ohm as three 360 ohm bars, so each carries 2 mA, 0.35 mA per um of width} 830 -310 0 0 0.3 0.3 {}
+T {R_L 100 ohm as three 300 ohm bars, so each carries 2 mA, 0.35 mA per um of width} 830 -310 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 800 -330 0 0 {name=l16 sig_type=std_logic lab=vdd_lna}
 C {devices/lab_pin.sym} 800 -270 0 0 {name=l17 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -119,11 +119,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {I_P 3 mA, 30 times the diode, so the core current holds when vdd_lna is low} 1340 -110 0 0 0.3 0.3 {}
+T {I_P 3 mA, 30 times the diode, so the core current holds when vdd_lna is low; no wider, because its drain adds to the out node} 1340 -110 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l23 sig_type=std_logic lab=vdd_lna}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l24 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l26 sig_type=std_logic lab=vdd_lna}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {1.8 pF across the mirror's V_SG: filters the ibp sink's noise, which the mirror would copy 30 times into out, and holds V_SG against vdd_lna ripple} 1730 -310 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1700 -330 0 0 {name=l31 sig_type=std_logic lab=vdd_lna}
+C {devices/lab_pin.sym} 1700 -270 0 0 {name=l32 sig_type=std_logic lab=ibp}
 
 C {devices/capa.sym} 1300 140 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire load"}
 T {wire load on out, estimate; goes when drawn} 1330 130 0 0 0.3 0.3 {}
