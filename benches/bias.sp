@@ -6,10 +6,10 @@ vdd vdd 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd})
 
 xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
 
-* buffer sink, 50 units of the vbn diode
+* buffer sink, 70 units of the vbn diode
 vbuf sink 0 0.45
 xmbuf sink vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=50 m=50
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=70 m=70
 
 * detector sink, one unit of the vdn diode
 vdet det 0 0.45
@@ -40,7 +40,7 @@ meas tran isupply avg i(vdd) from=50u to=60u
 meas tran m_vdd_v avg v(vdd) from=50u to=60u
 let vbb_headroom_v = m_vdd_v - m_vbb_v
 let ibp_ua = -ilna*1e6
-let ivbn_ua = -ibuf*1e6/50
+let ivbn_ua = -ibuf*1e6/70
 let ibuf_ma = -ibuf*1e3
 let ivdn_ua = -idet*1e6
 let idd_ua = -isupply*1e6

@@ -22,6 +22,7 @@ ctester det_out 0 10p
 .save @m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 .save @m.xtop.xamp.xbuffer.xm1.msky130_fd_pr__nfet_01v8[id] @m.xtop.xamp.xbuffer.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xamp.xbuffer.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xtop.xamp.xbuffer.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xamp.xbuffer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xtop.xamp.xbias.xm14a.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xamp.xbias.xm14a.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 tran 10n 10u 0 20n
@@ -54,11 +55,13 @@ let pmos = 1000*(abs(@m.xtop.xamp.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 let native = 1000*(abs(@m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xtop.xamp.xisolator.xm1.msky130_fd_pr__nfet_03v3_nvt[vdsat]))
 let follower = 1000*(abs(@m.xtop.xamp.xbuffer.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtop.xamp.xbuffer.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
 let buffer_sink = 1000*(abs(@m.xtop.xamp.xbuffer.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtop.xamp.xbuffer.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let ibp_sink = 1000*(abs(@m.xtop.xamp.xbias.xm14a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtop.xamp.xbias.xm14a.msky130_fd_pr__nfet_01v8[vdsat]))
 meas tran m1_margin_mv find m1 at=10u
 meas tran m2_margin_mv find m2 at=10u
 meas tran pmos_margin_mv find pmos at=10u
 meas tran native_margin_mv find native at=10u
 meas tran follower_margin_mv find follower at=10u
 meas tran buffer_sink_margin_mv find buffer_sink at=10u
+meas tran ibp_sink_margin_mv find ibp_sink at=10u
 .endc
 .end

@@ -130,6 +130,11 @@ T {1.8 pF across the mirror's V_SG: filters the ibp sink's noise, which the mirr
 C {devices/lab_pin.sym} 1700 -330 0 0 {name=l31 sig_type=std_logic lab=vdd_lna}
 C {devices/lab_pin.sym} 1700 -270 0 0 {name=l32 sig_type=std_logic lab=ibp}
 
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+T {9 pF holds the cascode gate at M2: without it the out swing reaches vcas through C_GD of M2 and M1 loses a tenth of its g_m} 2030 -310 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 2000 -330 0 0 {name=l33 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2000 -270 0 0 {name=l34 sig_type=std_logic lab=vss}
+
 C {devices/capa.sym} 1300 140 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire load"}
 T {wire load on out, estimate; goes when drawn} 1330 130 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1300 110 0 0 {name=l27 sig_type=std_logic lab=out}

@@ -1,0 +1,62 @@
+* wilmatch-lna test-mode gain read through the detector, against the .ac gain
+.param vdd=1.8
+.csparam supply={vdd}
+.include spice/lna_top.spice
+.include spice/lna_ctrl.spice
+
+vdd vdd 0 {vdd}
+vtm_en tm_en_drive 0 {vdd}
+rtm_en tm_en_drive tm_en 1k
+vtm_sel tm_sel_drive 0 0
+rtm_sel tm_sel_drive tm_sel 1k
+
+* -25 dBm available from 50 ohm is 35.57 mV peak of EMF
+vsource emf 0 dc 0 ac 1 sin(0 35.57m 2.4e9)
+rsource emf rf_in 50
+xtop rf_in rf_out det_out tm_en tm_sel vdd 0 lna_top
+cmixer rf_out 0 300f
+ctester det_out 0 10p
+
+.control
+set tone = 35.57m
+
+* tap a (rf_in), tone on and off
+tran 1p 120n 0 10p
+meas tran reading avg v(det_out) from=100n to=120n
+let a_on = reading
+set a_on = "$&a_on"
+alter @vsource[sin] = [ 0 0 2.4e9 ]
+tran 1p 120n 0 10p
+meas tran reading avg v(det_out) from=100n to=120n
+let a_off = reading
+set a_off = "$&a_off"
+
+* tap b (rf_out)
+alter vtm_sel dc = $&supply
+alter @vsource[sin] = [ 0 $tone 2.4e9 ]
+tran 1p 120n 0 10p
+meas tran reading avg v(det_out) from=100n to=120n
+let b_on = reading
+set b_on = "$&b_on"
+alter @vsource[sin] = [ 0 0 2.4e9 ]
+tran 1p 120n 0 10p
+meas tran reading avg v(det_out) from=100n to=120n
+let b_off = reading
+set b_off = "$&b_off"
+
+* reference: normal operation, detector off and both switches open
+alter vtm_en dc = 0
+alter vtm_sel dc = 0
+ac lin 1 2.4e9 2.4e9
+let ac_gain = db(v(rf_out)/v(rf_in))
+let dva = 1000*($a_on - $a_off)
+let dvb = 1000*($b_on - $b_off)
+let test_gain = 10*log10(dvb/dva)
+let gain_error = test_gain - ac_gain
+echo "dva_mv = $&dva"
+echo "dvb_mv = $&dvb"
+echo "test_gain_db = $&test_gain"
+echo "ac_gain_db = $&ac_gain"
+echo "gain_error_db = $&gain_error"
+.endc
+.end
