@@ -20,7 +20,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 sim: netlists
-	@for bench in $(MAIN_BENCHES); do signoff sim signoff/wilmatch_lna.toml $$bench --corner tt || exit 1; done
+	@for bench in $(MAIN_BENCHES); do \
+	  signoff sim signoff/wilmatch_lna.toml $$bench --corner tt > build/sim.$$bench.log 2>&1 || { cat build/sim.$$bench.log; exit 1; }; \
+	done
+	@head -n 2 build/signoff/wilmatch_lna.sim.op/spec/table.md
+	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/wilmatch_lna.sim.$$bench/spec/table.md; done
 
 pytest:
 	python3 -m pytest -q tests
