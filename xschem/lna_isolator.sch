@@ -39,7 +39,7 @@ sa=0 sb=0 sd=0
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-T {native 1.5 mm at L 0.6: V_T stays positive under body bias, so it stays saturated with V_DS = V_GS; drops 0.28 V at 11 mA} 640 -10 0 0 0.3 0.3 {}
+T {native 2 mm at L 0.6: V_T stays positive under body bias, so it stays saturated with V_DS = V_GS; drops 0.37 V at 12.6 mA (tt)} 640 -10 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=filter}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l8 sig_type=std_logic lab=vdd_lna}
