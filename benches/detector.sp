@@ -48,7 +48,6 @@ let vb_set[1] = 0.04
 let vb_set[2] = 0.08
 let vb_set[3] = 0.13
 let vb_set[4] = 0.15
-let law = vector(5)
 let idx = 0
 
 alterparam amp_a=0.015
@@ -64,6 +63,8 @@ echo "dva_mv_15 = $&dva15"
 
 while idx < 5
   let vb = vb_set[idx]
+  let vb_label = floor(vb*1000 + 0.5)
+  set vb_s = "$&vb_label"
   alterparam amp_a=0.018
   alterparam amp_b=$&vb
   alterparam sa=1
@@ -76,25 +77,29 @@ while idx < 5
   meas tran amin min v(a) from=250n to=260n
   meas tran bmax max v(b) from=250n to=260n
   meas tran bmin min v(b) from=250n to=260n
+  let dva = (ona - offa)*1000
+  let va = (amax - amin)/2
+  let vbm = (bmax - bmin)/2
+  set dva_s = "$&dva"
+  set va_s = "$&va"
+  set vbm_s = "$&vbm"
   alterparam sa=0
   alterparam sb=1
   reset
   tran 10p $&t_stop 0 10p
   meas tran offb avg v(det_out) from=40n to=60n
   meas tran onb avg v(det_out) from=240n to=260n
-  let dva = (ona - offa)*1000
+  meas tran xon avg v(xdet.x) from=240n to=260n
+
+* the readings of the two taps are kept in shell variables across the plots
   let dvb = (onb - offb)*1000
-  let va = (amax - amin)/2
-  let vbm = (bmax - bmin)/2
-  let law[idx] = 10*log10(dvb/dva) - 20*log10(vbm/va)
-  let vb_mv = vb*1000
-  let va_mv = va*1000
-  let vbm_mv = vbm*1000
-  let lawv = law[idx]
-  echo "reading vb_set_mv = $&vb_mv va_mv = $&va_mv vb_mv = $&vbm_mv dva_mv = $&dva dvb_mv = $&dvb off_a = $&offa off_b = $&offb"
-  echo "law_error_db_$&vb_mv = $&lawv"
+  let lawv = 10*log10(dvb/$dva_s) - 20*log10($vbm_s/$va_s)
+  let va_mv = $va_s*1000
+  let vbm_mv = $vbm_s*1000
+  echo "reading vb_mv = $&vbm_mv va_mv = $&va_mv dva_mv = $dva_s dvb_mv = $&dvb det_out_off = $&offb x_on = $&xon"
+  echo "law_error_db_$vb_s = $&lawv"
   if idx = 3
-    echo "dva_mv_18 = $&dva"
+    echo "dva_mv_18 = $dva_s"
   end
   let idx = idx + 1
 end
@@ -110,8 +115,8 @@ meas tran s_off avg v(det_out) from=40n to=60n
 meas tran s_on avg v(det_out) from=240n to=260n
 let band_hi = s_on + 0.01*abs(s_on - s_off)
 let band_lo = s_on - 0.01*abs(s_on - s_off)
-meas tran t_hi when v(det_out)=band_hi cross=last
-meas tran t_lo when v(det_out)=band_lo cross=last
+meas tran t_hi when v(det_out)=$&band_hi cross=last
+meas tran t_lo when v(det_out)=$&band_lo cross=last
 let t_last = t_hi
 if t_lo > t_hi
   let t_last = t_lo

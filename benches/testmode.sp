@@ -22,27 +22,37 @@ set tone = 35.57m
 
 * tap a (rf_in), tone on and off
 tran 1p 120n 0 10p
-meas tran reading avg v(det_out) from=100n to=120n
-let a_on = reading
+meas tran det_out_v avg v(det_out) from=100n to=120n
+let a_on = det_out_v
 set a_on = "$&a_on"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
 tran 1p 120n 0 10p
-meas tran reading avg v(det_out) from=100n to=120n
-let a_off = reading
+meas tran det_out_v avg v(det_out) from=100n to=120n
+let a_off = det_out_v
 set a_off = "$&a_off"
 
 * tap b (rf_out)
 alter vtm_sel dc = $&supply
 alter @vsource[sin] = [ 0 $tone 2.4e9 ]
 tran 1p 120n 0 10p
-meas tran reading avg v(det_out) from=100n to=120n
-let b_on = reading
+meas tran det_out_v avg v(det_out) from=100n to=120n
+let b_on = det_out_v
 set b_on = "$&b_on"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
 tran 1p 120n 0 10p
-meas tran reading avg v(det_out) from=100n to=120n
-let b_off = reading
+meas tran det_out_v avg v(det_out) from=100n to=120n
+let b_off = det_out_v
 set b_off = "$&b_off"
+
+* loss of each tap path from its node to the squarer gate
+alter vtm_sel dc = 0
+ac lin 1 2.4e9 2.4e9
+let path_a = db(v(xtop.xamp.xdetector.g)/v(rf_in))
+set path_a = "$&path_a"
+alter vtm_sel dc = $&supply
+ac lin 1 2.4e9 2.4e9
+let path_b = db(v(xtop.xamp.xdetector.g)/v(rf_out))
+set path_b = "$&path_b"
 
 * reference: normal operation, detector off and both switches open
 alter vtm_en dc = 0
@@ -58,5 +68,7 @@ echo "dvb_mv = $&dvb"
 echo "test_gain_db = $&test_gain"
 echo "ac_gain_db = $&ac_gain"
 echo "gain_error_db = $&gain_error"
+echo "path_a_db = $path_a"
+echo "path_b_db = $path_b"
 .endc
 .end
