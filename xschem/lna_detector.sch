@@ -444,7 +444,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {low-V_T, wide and in its own well tied to det_out, so det_out stays 0.2 V under vdd at ss, -40 C and 1.62 V} 1840 240 0 0 0.25 0.25 {}
+T {low-V_T, wide and in its own well tied to det_out, so its current source MPS stays saturated at ss, -40 C and 1.62 V} 1840 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l96 sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l97 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l98 sig_type=std_logic lab=vss}

@@ -1,14 +1,20 @@
 Bench readings lost between transients
 ======================================
 
-The first version of the detector bench printed empty values for the tap a readings and for the settling time.
+The first detector bench printed empty values for the tap-a readings and the settling time,
+and a later version printed a law error three times the largest single value.
 
 Cause
 -----
 
-Each ``tran`` opens a new plot, and vectors made with ``let`` or ``meas`` stay in the plot where they were made. The tap a reading was taken before the second transient and was no longer visible when the law error was computed. The settling ``meas ... when`` also took a vector name where it needs a number.
+Each ``tran`` opens a new plot, and vectors made with ``let`` or ``meas`` stay in the plot
+where they were made, so the tap-a reading was gone when the law error was computed. In the
+later version ``compose laws values $law_1 $law_2 ...`` read the negative values as one
+subtraction and made a single number of their sum.
 
 Fix
 ---
 
-The tap a reading and amplitudes are copied into shell variables (``set dva_s = "$&dva"``) before the next transient, and the band limits are passed to ``meas`` as ``$&band_hi`` and ``$&band_lo``.
+Readings are copied into shell variables (``set dva = "$&dva"``) before the next transient,
+and the law errors are composed as ``($law_1) ($law_2) ...``. Settling is now read as the
+reading 50 ns after the tone starts against the settled one, which needs no crossing search.

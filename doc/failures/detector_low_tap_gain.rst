@@ -1,14 +1,24 @@
 Detector reading of rf_in too small
 ===================================
 
-With the load resistor RL at 63 um (about 60 kohm) the rf_in reading at a 15 mV tone was only 3.5 mV at tt, short of the 5 mV floor.
+The plan asks that a 15 mV tone at rf_in move det_out by at least 5 mV. The first detector
+read 3.5 mV at tt with a 60 kohm load, and 5.0 mV with 95 kohm. The second detector reads
+2.3 mV at tt and 1.9 to 2.8 mV at the other corners (detector bench, ``dva_15_mv``).
 
 Cause
 -----
 
-The first estimate of the divider from the tap into the squarer gate left out the trace on node g and the off switches. Only 0.39 of the tap swing reaches g (5.9 mV on g for 15 mV at rf_in), not the 0.48 seen on a netlist without the wire loads.
+Only part of the tap swing reaches the squarer's gate (0.39 in the first detector, 0.57 in
+the second), so the rectified current of the rf_in tone is about one thirtieth of the offset
+current that mismatch between the squarer and its dummy leaves at node x. The load resistor
+turns both into voltage. With 95 kohm the offset alone drove x out of its linear range in
+the mismatch samples, and the test-mode error reached 3 dB. With 20 kohm x stays between
+0.21 and 0.79 V over the ten samples at ss, -40 C and at ff, -40 C, and the error is within
+0.5 dB at every corner.
 
 Fix
 ---
 
-RL was lengthened to 100 um (about 95 kohm). This raises the whole detector gain by 1.6, so the rf_b readings grow by the same factor and use up more of the output range (see the corner table in the detector report).
+None yet. The test-mode row was put first, so the load stays at 20 kohm and the 5 mV floor
+stays open in the pending list (attempt 2). A larger divider into g, or an offset that does
+not scale with the squarer's current, would be needed to raise it.
