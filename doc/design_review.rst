@@ -35,7 +35,7 @@ names the run or test that now covers the case.
      - Serious
      - Follower in its own isolated p-well with body tied to source; well capacitance
        carried at rf_out as an estimated load.
-     - ac at every corner.
+     - buffer bench row ``buffer_gain`` (at least 0.78 at 2.5 GHz) and ac, at every corner.
    * - R4
      - A source resistor with ``temp=`` makes 317 K of noise in ngspice 45, so NF reads
        0.1 to 0.25 dB off.
@@ -48,7 +48,8 @@ names the run or test that now covers the case.
      - Serious
      - A matched dummy squarer subtracts the standing current, and a PMOS follower reads
        the load.
-     - detector bench at every corner, then testmode.
+     - detector bench rows ``detector_tap_a``, ``detector_law``, ``detector_settle`` and
+       ``detector_off`` at every corner, then testmode.
    * - R6
      - Test-mode mismatch ran at tt only, and the two tap switches sat at different DC
        levels, so their losses differed by 0.43 dB at ss, -40 C.

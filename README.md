@@ -26,7 +26,25 @@ input, and a square-law detector lets a production tester read the gain as two D
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below was made by `signoff run signoff/wilmatch_lna.toml` on this revision, from
+the schematic netlists with estimated wire loads (none is extracted yet). The worst column is
+taken over the four corners: tt, ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and
+ff_cold (ff, 1.98 V, -40 C); test mode also over ten mismatch samples at each.
+
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| gain, lowest from 0.8 to 2.5 GHz | at least 10 dB | 14.4 dB | 13.3 dB (ff_cold) |
+| S11, highest from 0.8 to 2.5 GHz | at most -8 dB | -14.8 dB | -10.5 dB (ss_hot) |
+| noise figure at 2.4 GHz | at most 4.5 dB | 3.25 dB | 4.10 dB (ss_hot) |
+| supply rejection, 10 to 100 MHz | at least 20 dB | 26.5 dB | 25.6 dB (ss_hot) |
+| input P1dB at 2.4 GHz | at least -20 dBm | -14.7 dBm | tt only |
+| test-mode gain error at 2.4 GHz | within 1.5 dB | -0.19 to -0.09 dB | -0.46 dB (ss_cold) |
+| power at 1.8 V, 27 C | at most 30 mW | 23.0 mW | tt only |
+| whole circuit in transient, gain at 2.4 GHz | at least 10 dB | 14.4 dB | 13.3 dB (ff_cold) |
+| gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 14.4 dB | 13.3 dB (ff_cold) |
+| phase margin of the feedback loop | at least 45 deg | 134 deg | 126 deg (ss_hot) |
+| S11, stretch | at most -10 dB | -14.8 dB | -10.5 dB (ss_hot) |
+| noise figure, stretch | at most 3.5 dB | 3.25 dB | 4.10 dB (ss_hot), missed |
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. Every figure above comes from the
 schematic netlists, with estimated wire loads. The drawn blocks, the model and the test-mode
