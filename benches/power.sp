@@ -6,7 +6,8 @@
 vdd vdd 0 {vdd}
 vtm_en tm_en_drive 0 0
 rtm_en tm_en_drive tm_en 1k
-vtm_sel tm_sel_drive 0 0
+* tm_sel high with tm_en low: the decode must still keep the detector off
+vtm_sel tm_sel_drive 0 {vdd}
 rtm_sel tm_sel_drive tm_sel 1k
 
 vsource emf 0 dc 0
@@ -21,5 +22,10 @@ meas tran supply_current avg i(vdd) from=19u to=20u
 meas tran supply_v avg v(vdd) from=19u to=20u
 let power = -1000*supply_current*supply_v
 echo "power_mw = $&power"
+meas tran sel_a_v find v(xtop.xamp.sel_a) at=20u
+meas tran sel_b_v find v(xtop.xamp.sel_b) at=20u
+meas tran det_en_v find v(xtop.xamp.det_en) at=20u
+let decode = max(max(sel_a_v, sel_b_v), det_en_v)
+echo "decode_off_v = $&decode"
 .endc
 .end

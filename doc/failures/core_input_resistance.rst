@@ -11,5 +11,6 @@ Cause: g_m R_L was lower than budgeted (8.5 mA in M1, and R_L loaded by the PMOS
 the cascode), so R_in = (R_F + R_L) / (1 + g_m R_L) came out near 62 ohm.
 
 Fix: M1 and M2 went to 600 um, R_L to 100 ohm (three 300 ohm bars) and R_F to 380 ohm, and
-the series inductor was re-centred at 3.0 nH for the larger gate capacitance. S11 at tt is now
--15.6 dB (run: ``signoff sim signoff/wilmatch_lna.toml sp --corner tt``).
+the series inductor was re-centred at 3.0 nH for the larger gate capacitance. With the
+buffer and detector in their final form, S11 is -14.8 dB at tt and -10.5 dB at ss_hot
+(``signoff run signoff/wilmatch_lna.toml``).
