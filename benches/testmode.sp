@@ -23,26 +23,22 @@ set tone = 35.57m
 * tap a (rf_in), tone on and off
 tran 1p 120n 0 10p
 meas tran det_out_v avg v(det_out) from=100n to=120n
-let a_on = det_out_v
-set a_on = "$&a_on"
+set a_on = "$&det_out_v"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
 tran 1p 120n 0 10p
 meas tran det_out_v avg v(det_out) from=100n to=120n
-let a_off = det_out_v
-set a_off = "$&a_off"
+set a_off = "$&det_out_v"
 
 * tap b (rf_out)
 alter vtm_sel dc = $&supply
 alter @vsource[sin] = [ 0 $tone 2.4e9 ]
 tran 1p 120n 0 10p
 meas tran det_out_v avg v(det_out) from=100n to=120n
-let b_on = det_out_v
-set b_on = "$&b_on"
+set b_on = "$&det_out_v"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
 tran 1p 120n 0 10p
 meas tran det_out_v avg v(det_out) from=100n to=120n
-let b_off = det_out_v
-set b_off = "$&b_off"
+set b_off = "$&det_out_v"
 
 * loss of each tap path from its node to the squarer gate
 alter vtm_sel dc = 0

@@ -62,7 +62,8 @@ names the run or test that now covers the case.
      - Serious
      - The tone starts 200 ns before a 4 ns window, 20 us after each ramp, with TMAX 20 ns
        and a pacer source for fine steps over the last 20 ns; ``minutes = 3``.
-     - startup at every corner; it reads within 0.01 dB of the function bench at tt.
+     - startup at every corner; it reads within 0.01 dB of the function bench at tt and at
+       ss_cold.
    * - R8
      - The number of unity crossings of the loop gain changes with corner, so a fixed
        ``cross=N`` measure fails or misses the worst one.
