@@ -34,7 +34,6 @@ xdet a b det_out det_en sel_a sel_a_n sel_b sel_b_n vdn vdd 0 lna_detector
 ctester det_out 0 10p
 
 .control
-set wr_singlescale
 
 * tap a at 18 mV, then with its tone off; both tones run, so leakage is in the readings
 tran 1p 150n 0 10p
