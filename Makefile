@@ -10,7 +10,7 @@ CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.
 MAIN_BENCHES := op sp ac noise psrr stability function power
 CROSSING_BENCHES := op sp ac noise psrr bias buffer detector
 
-.PHONY: all netlists layout merged sim crossings test pytest signoff clean
+.PHONY: all netlists layout merged sim crossings sweeps test pytest signoff clean
 .SECONDARY:
 
 all: netlists layout merged
@@ -55,6 +55,12 @@ crossings: netlists layout merged
 	  signoff sim signoff/crossings/crossings.toml $$bench > build/crossings.$$bench.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings.$$bench.log; \
 	done; exit $$status
+
+# the model at every corner from 0.1 to 6 GHz, outside CI; the plots go into doc/ for the datasheet
+sweeps: netlists layout merged
+	signoff sim signoff/wilmatch_lna.toml model > build/sweeps.model.log 2>&1 || { cat build/sweeps.model.log; exit 1; }
+	@grep -v '^Not a sign-off' build/sweeps.model.log
+	python3 -m model.sweeps build/signoff/wilmatch_lna.sim.model/spec/model doc build/sweeps
 
 pytest:
 	python3 -m pytest -q tests

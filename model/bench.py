@@ -1,0 +1,136 @@
+"""Command bench `model`: the block decks and the whole circuit at one corner, then the model against them."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import extract, lna, measure
+from model.spicedata import SpiceDataError, read_wrdata, require
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ("core", "buffer", "detector", "top_ac", "top_sp")
+COMPARE_HZ = 2.4e9
+BAND_HZ = (0.8e9, 2.5e9)
+NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+# the same start-up file that signoff gives its own decks
+SPICEINIT = """set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set num_threads=1
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class BenchError(RuntimeError):
+    """A block deck that did not run or left no usable output."""
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def compose(name, folder, header, netlist):
+    """The deck with signoff's models and cells included after its title line."""
+    lines = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
+    # the header sets the corner's supply, which a later .param would override
+    if any(line.strip().lower().startswith(".param vdd") for line in lines):
+        raise BenchError(f"benches/model/{name}.sp sets vdd itself")
+    deck = [lines[0], f".include {header}", f".include {netlist}", *lines[1:]]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def run(name, folder):
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, check=False)
+    errors = [line for line in log.read_text().splitlines() if NGSPICE_ERROR.match(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{log}: ngspice exit {result.returncode}; {' | '.join(errors[:3])}")
+
+
+def transistor_figures(folder):
+    """Gain, S11 and NF of the whole circuit at 2.4 GHz, and its gain over the band."""
+    path = folder / "top_ac.dat"
+    scale, columns = read_wrdata(path)
+    require(path, scale, columns, "frequency", complex_names=("gain",))
+    frequency = columns["frequency"]
+    gain_db = 20 * np.log10(np.abs(columns["gain"]))
+
+    sp_path = folder / "top_sp.dat"
+    scale, sp_columns = read_wrdata(sp_path)
+    require(sp_path, scale, sp_columns, "frequency", complex_names=("s11",))
+    noise_path = folder / "top_noise.dat"
+    scale, noise_columns = read_wrdata(noise_path)
+    require(noise_path, scale, noise_columns, "frequency", real_names=("inoise_spectrum",))
+    for other, other_path in ((sp_columns, sp_path), (noise_columns, noise_path)):
+        if not np.allclose(other["frequency"], frequency):
+            raise BenchError(f"{other_path}: frequencies differ from {path}")
+
+    row = extract._row(path, frequency, COMPARE_HZ)
+    return {
+        "frequency": frequency,
+        "gain_db": gain_db,
+        "gain_2g4_db": gain_db[row],
+        "s11_2g4_db": 20 * np.log10(np.abs(sp_columns["s11"][row])),
+        "nf_2g4_db": measure.noise_figure_db(noise_columns["inoise_spectrum"][row]),
+    }
+
+
+def figures(parameters, transistors):
+    frequency = transistors["frequency"]
+    band = (frequency >= BAND_HZ[0] - 1) & (frequency <= BAND_HZ[1] + 1)
+    band_error = lna.gain_db(parameters, frequency[band]) - transistors["gain_db"][band]
+    model_gain = float(lna.gain_db(parameters, COMPARE_HZ))
+    return [
+        ("gain_error_db", model_gain - transistors["gain_2g4_db"]),
+        ("model_gain_db", model_gain),
+        ("transistor_gain_db", transistors["gain_2g4_db"]),
+        ("gain_error_band_db", float(band_error[np.argmax(np.abs(band_error))])),
+        ("model_s11_db", float(lna.s11_db(parameters, COMPARE_HZ))),
+        ("transistor_s11_db", transistors["s11_2g4_db"]),
+        ("model_nf_db", float(lna.noise_figure_db(parameters, COMPARE_HZ)[0])),
+        ("transistor_nf_db", transistors["nf_2g4_db"]),
+        ("model_test_error_db", lna.test_mode_error_db(parameters)),
+    ]
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"]).resolve()
+        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+        for name in DECKS:
+            compose(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+            run(name, folder)
+
+        parameters = extract.parameters(folder, env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]),
+                                        ROOT / "spice" / "lna_top.spice")
+        lna.save_parameters(parameters, folder / "parameters.json")
+        rows = figures(parameters, transistor_figures(folder))
+    except (BenchError, extract.ExtractError, SpiceDataError, lna.ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in rows:
+        if not np.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
