@@ -9,11 +9,13 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := op sp ac noise psrr stability function power
 CROSSING_BENCHES := op sp ac noise psrr bias buffer detector
+FLOW_SOURCES := rtl/lna_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+FLOW_RESULTS := build/flow/results/sky130hd/lna_ctrl/base
 
-.PHONY: all netlists layout merged sim crossings test pytest signoff clean
+.PHONY: all netlists layout merged logic flow ctrl sim crossings test pytest signoff clean
 .SECONDARY:
 
-all: netlists layout merged
+all: netlists layout merged ctrl
 
 netlists: $(NETLISTS)
 
@@ -42,7 +44,22 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	@mkdir -p build/merged
 	python3 layout/merge_fingers.py $< $@
 
-sim: netlists layout merged
+# test-mode decode: Icarus bench, then the OpenROAD flow and its netlist for the whole-circuit benches
+logic:
+	tb/run.sh build/tb
+
+flow: build/flow/sources.sha256
+
+build/flow/sources.sha256: $(FLOW_SOURCES)
+	flow/run.sh
+
+ctrl: build/spice/lna_ctrl.spice
+
+build/spice/lna_ctrl.spice: build/flow/sources.sha256 flow/spice.py signoff/wilmatch_lna.toml
+	@mkdir -p build/spice
+	python3 flow/spice.py $(FLOW_RESULTS)/6_final.v $@ --config signoff/wilmatch_lna.toml
+
+sim: netlists layout merged ctrl
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim signoff/wilmatch_lna.toml $$bench --corner tt > build/sim.$$bench.log 2>&1 || { cat build/sim.$$bench.log; exit 1; }; \
 	done
@@ -50,7 +67,7 @@ sim: netlists layout merged
 	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/wilmatch_lna.sim.$$bench/spec/table.md; done
 
 # every corner of signoff/crossings, outside CI; the tables go into doc/crossings.rst
-crossings: netlists layout merged
+crossings: netlists layout merged ctrl
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench > build/crossings.$$bench.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings.$$bench.log; \
@@ -59,10 +76,10 @@ crossings: netlists layout merged
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout merged
+signoff: netlists layout merged ctrl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists layout merged pytest signoff
+test: netlists layout merged ctrl pytest logic signoff
 
 clean:
 	rm -rf build

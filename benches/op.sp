@@ -1,7 +1,7 @@
 * wilmatch-lna operating point, taken at the end of a transient
 .param vdd=1.8
 .include spice/lna_top.spice
-.include spice/lna_ctrl.spice
+.include build/spice/lna_ctrl.spice
 
 vdd vdd 0 {vdd}
 vtm_en tm_en_drive 0 0

@@ -2,7 +2,7 @@
 .param vdd=1.8
 .csparam supply={vdd}
 .include spice/lna_top.spice
-.include spice/lna_ctrl.spice
+.include build/spice/lna_ctrl.spice
 
 vdd vdd 0 {vdd}
 vtm_en tm_en_drive 0 {vdd}

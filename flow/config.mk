@@ -1,0 +1,31 @@
+# lna_ctrl through the stock ORFS flow on sky130hd (run by flow/run.sh)
+
+export DESIGN_NAME = lna_ctrl
+export PLATFORM = sky130hd
+
+FLOW_SOURCE_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(abspath $(FLOW_SOURCE_DIR)/../rtl/lna_ctrl.sv)
+export SDC_FILE = $(FLOW_SOURCE_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# timing corners, the chip's slow and fast ends
+PDK_ROOT ?= /opt/pdk
+SC_HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SC_HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SC_HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# The only clock is virtual, so no tree is built and the port budgets need no second
+# reading of the SDC after CTS (SKIP_CTS_REPAIR_TIMING and POST_CTS_TCL stay unset).
+
+# floorplan
+export DIE_AREA = 0 0 50 50
+export CORE_AREA = 5.52 5.44 44.62 43.52
+export PLACE_DENSITY = 0.4
+
+# left to choose, buffer_ports put a clock delay cell (clkdlybuf4s15_1) at every port
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# one thread, so the run is repeatable and leaves the other cores to the benches
+export NUM_CORES = 1

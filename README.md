@@ -56,7 +56,7 @@ against 13 dB, ibp 71 to 137 uA against 50 to 150 uA. The crossings of the range
 the locked corners are in `doc/crossings.rst` (`make crossings`, outside CI).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
-OPEN`, because the model, the test-mode logic and its flow are not built yet and the
+OPEN`, because the model is not built yet and the
 detector's 15 mV reading stays under its 5 mV floor; `signoff/pending` lists them with every
 other open item.
 
@@ -76,7 +76,7 @@ other open item.
 | lna_bias | vdd, vss, vcas, vbb, vbn, vdn, ibp | drawn: constant-gm reference with start-up; cascode and buffer gate biases from replicas, mirror gates for the sinks, the 100 uA ibp sink |
 | lna_buffer | in, out, vbb, vbn, vdd_lna, vss | AC-coupled source follower (1.9 pF, 280 um, 3.4 mA) with its body on its source in an isolated p-well |
 | lna_detector | a, b, det_out, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdn, vdd, vss | matched coupling capacitor on each tap, mux, squarer with a matched dummy, PMOS follower to det_out |
-| lna_ctrl | tm_en, tm_sel, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdd, vss | test-mode decode from sky130_fd_sc_hd cells: with tm_en low both switches are open and the detector is off |
+| lna_ctrl | tm_en, tm_sel, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdd, vss | test-mode decode in `rtl/lna_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the OpenROAD flow: with tm_en low both switches are open and the detector is off |
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size written beside
 the device. `spice/` holds the levels above them. The drawn blocks are Magic Tcl scripts in
@@ -85,13 +85,21 @@ for the transient benches. Benches are plain ngspice decks in `benches/`, one a 
 the measurement helpers that read their data are in `model/`. `doc/` has the design review,
 the hand check, the crossings and a note for each design failure met so far.
 
+The test-mode decode is RTL in `rtl/`, with its self-checking Icarus bench in `tb/`. `flow/`
+holds the stock OpenROAD flow's `config.mk` and SDC, the script that runs it into
+`build/flow`, the report that the `flow` bench prints, and `spice.py`, which turns the
+routed netlist into `build/spice/lna_ctrl.spice` of kit cells for the whole-circuit benches.
+
 ## Using it
 
 ```
-make            # netlists in build/xschem, layouts in build/layout, merged extractions in build/merged
+make            # netlists in build/xschem, layouts in build/layout, merged extractions in build/merged,
+                # the decode through the flow (build/flow) and its netlist (build/spice/lna_ctrl.spice)
+make logic      # the Icarus bench of rtl/lna_ctrl.sv
+make flow       # only the flow, about 80 s; make ctrl also writes the netlist
 make sim        # the main benches at tt, then their rows
 make crossings  # the shortest bench of each block at the crossings of the ranges (outside CI)
-make test       # pytest, then signoff run on every configuration (what CI runs)
+make test       # pytest, the Icarus bench, then signoff run on every configuration (what CI runs)
 ```
 
 A single bench at a single corner, while designing:
@@ -104,8 +112,10 @@ signoff sim signoff/wilmatch_lna.toml noise --corner ss_hot
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges
 every row of `signoff/wilmatch_lna.toml` at every corner. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. It also needs ngspice 45, xschem, Magic, the SKY130 kit under
-`PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), GNU make, and Python 3.10 or later
+only `SIGNOFF PASS` is signed off. It also needs ngspice 45, xschem, Magic, Icarus Verilog,
+Yosys with read_slang built in, OpenROAD, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`
+(default `/opt/orfs/flow`), the SKY130 kit under `PDK_ROOT` (sky130A with sky130_fd_pr and
+sky130_fd_sc_hd), GNU make, and Python 3.10 or later
 with numpy, scipy, scikit-rf, matplotlib and pytest (`pip install -e ".[test]"`).
 `.ci/run` installs what it can and fails if a tool is missing.
 
