@@ -1,6 +1,6 @@
 * wilmatch-lna whole circuit: gain and noise from the 50 ohm source, for the model's comparison
 .include spice/lna_top.spice
-.include spice/lna_ctrl.spice
+.include build/spice/lna_ctrl.spice
 
 vdd vdd 0 {vdd}
 vtm_en tm_en_drive 0 0
