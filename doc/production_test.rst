@@ -63,8 +63,8 @@ Readings
 --------
 
 From the model at each corner (``make sweeps``, parameters from the model bench at commit
-5145b15), a healthy part reads as below. The tester's DC resolution should be 50 uV or
-better, which keeps its own error on G_t under 0.1 dB at the smallest tap-a rise.
+5145b15), a healthy part reads as below. Each DC reading should be good to 25 uV, which keeps the tester's own error on G_t under
+0.1 dB at the smallest tap-a rise.
 
 .. list-table::
    :header-rows: 1
@@ -117,17 +117,17 @@ on G_t is therefore built from three parts:
   2.5 GHz. It includes the input match and the fall of the gain across the band, and the
   model gives 0.78 dB (ff_hot) to 1.49 dB (ss_cold). The smallest, 0.78 dB, is used.
 - The test-mode error e = G_t less its true value, from the testmode bench with ten mismatch
-  samples at each of the five corners: -0.63 to -0.03 dB (sign-off run of CI at commit
-  e7c0206). The largest, -0.03 dB, is used, because a reading that is too high lets a weak
-  part pass.
-- The model's own error on the gain, at most 0.30 dB at any corner (model bench, gain at
-  2.4 GHz against the transistors).
+  samples at each of the five corners: -0.64 to +0.05 dB (the sign-off run that CI made at
+  commit 085f696). The largest, +0.05 dB, is used, because a reading that is too high lets a
+  weak part pass.
+- The model's own error on the gain, at most 0.30 dB at any corner (the model row of the
+  same run, gain at 2.4 GHz against the transistors).
 
-    G_t,min = 10 dB + e_max - Δ_min + 0.30 dB = 10 - 0.03 - 0.78 + 0.30 = 9.5 dB
+    G_t,min = 10 dB + e_max - Δ_min + 0.30 dB = 10 + 0.05 - 0.78 + 0.30 = 9.57, taken as 9.6 dB
 
-A part that reads 9.5 dB therefore has a true ratio of at least 9.53 dB and a band gain of
-at least 10.0 dB. Healthy parts read from 12.1 dB (the ff_hot ratio with the most negative test
-error of any corner) to 14.7 dB, so the limit leaves 2.6 dB of room for yield.
+A part that reads 9.6 dB therefore has a true ratio of at least 9.55 dB and a band gain of
+at least 10.03 dB. Healthy parts read from 12.1 dB (the ff_hot ratio with the most negative test
+error of any corner) to 14.7 dB, so the limit leaves 2.5 dB of room for yield.
 
 The upper limit of 16.0 dB is not from the specification. It sits 1.3 dB above the highest
 healthy reading and catches a tap path that has lost its signal. Two floors on the rises
@@ -141,7 +141,7 @@ V_b,on - V_b,off at least 20 mV (healthy parts at least 56 mV).
      - Lower limit
      - Upper limit
    * - G_t
-     - 9.5 dB
+     - 9.6 dB
      - 16.0 dB
    * - V_a,on - V_a,off
      - 1.0 mV

@@ -46,4 +46,5 @@ ratio grows only as the gate swing squared and as the square root of the squarer
 More gate swing needs a larger coupling capacitor, which the 20 fF tap budget at rf_in
 does not allow, and a larger squarer adds gate capacitance that lowers the swing again.
 The row stays pending with its best figure (2.8 mV at ff_cold, 1.9 mV at ss_hot, with RL
-at 20 kohm), after three attempts.
+at 20 kohm), after three attempts. ff_hot, added to the corners later, reads 1.6 mV (the
+sign-off run of CI at commit 085f696).

@@ -26,11 +26,13 @@ input, and a square-law detector lets a production tester read the gain as two D
 
 ## Results
 
-Every figure below was made by `signoff run signoff/wilmatch_lna.toml` on this revision, with
-lna_core, lna_isolator and lna_bias drawn and extracted together (Magic, capacitance only;
-the core's and the isolator's fingers joined by `make merged`). lna_buffer, lna_detector and
-the test-mode decode are still schematics with estimated wire loads, so signoff prints every
-row as "met on the schematic". The worst column is taken over the five locked corners: tt,
+Every figure below was made by the sign-off run that CI made at commit 085f696 (`.ci/run` on
+a clean clone with an empty HOME, 786 s on 8 cores), which runs `signoff run` on every
+configuration. lna_core, lna_isolator and lna_bias are drawn and simulated extracted together
+(Magic, capacitance only; the core's and the isolator's fingers joined by `make merged`).
+lna_buffer and lna_detector are still schematics with estimated wire loads, so signoff prints
+every row as "met on the schematic". The test-mode decode is the routed netlist from the
+OpenROAD flow, as kit cells. The worst column is taken over the five locked corners: tt,
 ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot
 (ff, 1.62 V, 85 C, low resistors); test mode also over ten mismatch samples at each.
 
@@ -41,24 +43,33 @@ ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C), ff_cold (ff, 1.98 V, -40
 | noise figure at 2.4 GHz | at most 4.5 dB | 3.02 dB | 3.97 dB (ss_hot) |
 | supply rejection, 10 to 100 MHz | at least 20 dB | 26.9 dB | 24.7 dB (ff_hot) |
 | input P1dB at 2.4 GHz | at least -20 dBm | -15.2 dBm | tt only |
-| test-mode gain error at 2.4 GHz | within 1.5 dB | -0.23 to -0.14 dB | -0.63 dB (ss_cold) |
+| test-mode gain error at 2.4 GHz | within 1.5 dB | -0.44 to -0.07 dB | -0.64 dB (ss_cold) |
 | power at 1.8 V, 27 C | at most 30 mW | 22.9 mW | tt only |
 | whole circuit in transient, gain at 2.4 GHz | at least 10 dB | 15.6 dB | 13.2 dB (ff_hot) |
 | gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 15.6 dB | 13.2 dB (ff_hot) |
 | phase margin of the feedback loop | at least 45 deg | 139 deg | 101 deg (ff_cold) |
+| model gain at 2.4 GHz less the transistors' | within 0.5 dB | +0.22 dB | +0.30 dB (ff_hot) |
+| Icarus bench of the decode: failures, unknown outputs at power-up | 0, 0 | 0, 0 | |
+| OpenROAD flow of the decode: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 3.12 ns, 0.47 ns | over slow and fast |
 | S11, stretch | at most -10 dB | -16.4 dB | -12.6 dB (ss_hot) |
 | noise figure, stretch | at most 3.5 dB | 3.02 dB | 3.97 dB (ss_hot), missed |
 
-The drawn blocks also pass their own configurations (`signoff run signoff/lna_core.toml`,
-`lna_isolator.toml`, `lna_bias.toml`): DRC and LVS clean, core gain from gate to out at
-2.4 GHz 14.6 dB at ff_hot against 14 dB, isolator rejection at 100 MHz 14.8 dB at ff_hot
-against 13 dB, ibp 71 to 137 uA against 50 to 150 uA. The crossings of the ranges beyond
-the locked corners are in `doc/crossings.rst` (`make crossings`, outside CI).
+The drawn blocks also pass their own configurations in the same run (`signoff/lna_core.toml`,
+`lna_isolator.toml`, `lna_bias.toml`, each `SIGNOFF PASS`): DRC and LVS clean, core gain from
+gate to out at 2.4 GHz 14.6 dB at ff_hot against 14 dB, isolator rejection at 100 MHz 14.8 dB
+at ff_hot against 13 dB, ibp 71 to 137 uA against 50 to 150 uA. Every planted fault is caught:
+the isolator's native at L 0.5 um and its missing native marker (`lna_isolator.toml`), R_F at
+half its length and sel_a left ungated by tm_en (`wilmatch_lna.toml`). The crossings of the
+ranges beyond the locked corners are in `doc/crossings.rst` (`make crossings`, outside CI).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
-OPEN`, because the model is not built yet and the
-detector's 15 mV reading stays under its 5 mV floor; `signoff/pending` lists them with every
-other open item.
+OPEN`, because the detector's reading of a 15 mV tone at rf_in stays under the plan's 5 mV
+floor (1.6 to 2.8 mV), which three recorded attempts show out of reach; `signoff/pending`
+lists it with the other open items.
+
+`doc/datasheet.rst` gives the pins, the operating conditions, min, typ and max of every row
+and the model's curves. `doc/production_test.rst` is the tester's procedure with its limits,
+and `doc/model.rst` describes the model and its agreement with the transistors.
 
 | layout | |
 |---|---|
@@ -82,8 +93,13 @@ Leaf cells are xschem schematics in `xschem/`, with the reason for each size wri
 the device. `spice/` holds the levels above them. The drawn blocks are Magic Tcl scripts in
 `layout/`, one a block, and `layout/merge_fingers.py` joins the fingers of an extracted array
 for the transient benches. Benches are plain ngspice decks in `benches/`, one a bench, and
-the measurement helpers that read their data are in `model/`. `doc/` has the design review,
-the hand check, the crossings and a note for each design failure met so far.
+the measurement helpers that read their data are in `model/`. `model/lna.py` is the model of
+the whole amplifier; the command bench `model` (`model/bench.py`) runs the block decks in
+`benches/model` at each corner, takes the model's parameters from them (`model/extract.py`)
+and sets the model's gain beside the transistors'. `model/sweeps.py` draws the long sweeps.
+`doc/` has the datasheet, the production test, the model, the design review, the hand check,
+the crossings and a note for each design failure met so far. The plots `doc/model_*.png` are
+written by `make sweeps` and committed as they were made.
 
 The test-mode decode is RTL in `rtl/`, with its self-checking Icarus bench in `tb/`. `flow/`
 holds the stock OpenROAD flow's `config.mk` and SDC, the script that runs it into
@@ -99,6 +115,7 @@ make logic      # the Icarus bench of rtl/lna_ctrl.sv
 make flow       # only the flow, about 80 s; make ctrl also writes the netlist
 make sim        # the main benches at tt, then their rows
 make crossings  # the shortest bench of each block at the crossings of the ranges (outside CI)
+make sweeps     # the model at every corner, 0.1 to 6 GHz: doc/model_*.png and build/sweeps/*.s2p (outside CI)
 make test       # pytest, the Icarus bench, then signoff run on every configuration (what CI runs)
 ```
 
