@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import extract, lna, measure
-from model.spicedata import SpiceDataError, read_wrdata, require
+from model.spicedata import SpiceDataError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("core", "buffer", "detector", "top_ac", "top_sp")
@@ -64,22 +64,18 @@ def run(name, folder):
 def transistor_figures(folder):
     """Gain, S11 and NF of the whole circuit at 2.4 GHz, and its gain over the band."""
     path = folder / "top_ac.dat"
-    scale, columns = read_wrdata(path)
-    require(path, scale, columns, "frequency", complex_names=("gain",))
-    frequency = columns["frequency"]
+    frequency, columns = extract.read_sweep(path, complex_names=("gain",))
     gain_db = 20 * np.log10(np.abs(columns["gain"]))
 
     sp_path = folder / "top_sp.dat"
-    scale, sp_columns = read_wrdata(sp_path)
-    require(sp_path, scale, sp_columns, "frequency", complex_names=("s11",))
+    sp_frequency, sp_columns = extract.read_sweep(sp_path, complex_names=("s11",))
     noise_path = folder / "top_noise.dat"
-    scale, noise_columns = read_wrdata(noise_path)
-    require(noise_path, scale, noise_columns, "frequency", real_names=("inoise_spectrum",))
-    for other, other_path in ((sp_columns, sp_path), (noise_columns, noise_path)):
-        if not np.allclose(other["frequency"], frequency):
+    noise_frequency, noise_columns = extract.read_sweep(noise_path, real_names=("inoise_spectrum",))
+    for other, other_path in ((sp_frequency, sp_path), (noise_frequency, noise_path)):
+        if not np.allclose(other, frequency):
             raise BenchError(f"{other_path}: frequencies differ from {path}")
 
-    row = extract._row(path, frequency, COMPARE_HZ)
+    row = extract.row_at(path, frequency, COMPARE_HZ)
     return {
         "frequency": frequency,
         "gain_db": gain_db,

@@ -31,13 +31,14 @@ def spice_number(text):
     return float(match.group(1)) * SCALE[suffix]
 
 
-def _sweep(path, names):
+def read_sweep(path, complex_names=(), real_names=()):
+    """Frequency and the named columns of a wrdata file of an .ac, .sp or .noise sweep."""
     scale, columns = read_wrdata(path)
-    require(path, scale, columns, "frequency", complex_names=names)
+    require(path, scale, columns, "frequency", real_names=real_names, complex_names=complex_names)
     return columns["frequency"], columns
 
 
-def _row(path, frequency, target):
+def row_at(path, frequency, target):
     row = int(np.argmin(np.abs(frequency - target)))
     if abs(frequency[row] - target) > TOLERANCE * target:
         raise ExtractError(f"{path}: no row within 1% of {target:.4g} Hz")
@@ -45,9 +46,8 @@ def _row(path, frequency, target):
 
 
 def _real_at(path, name, target):
-    scale, columns = read_wrdata(path)
-    require(path, scale, columns, "frequency", real_names=(name,))
-    return columns[name][_row(path, columns["frequency"], target)]
+    frequency, columns = read_sweep(path, real_names=(name,))
+    return columns[name][row_at(path, frequency, target)]
 
 
 # Input network, as drawn in the top level
@@ -69,20 +69,19 @@ def input_network(top_spice):
 def core(folder, temp_c):
     folder = Path(folder)
     names = ("i1", "i2", "vg")
-    frequency, drive_in = _sweep(folder / "core_port1.dat", names)
-    frequency_out, drive_out = _sweep(folder / "core_port2.dat", names)
+    frequency, drive_in = read_sweep(folder / "core_port1.dat", names)
+    frequency_out, drive_out = read_sweep(folder / "core_port2.dat", names)
     if not np.array_equal(frequency, frequency_out):
         raise ExtractError(f"{folder}: the two core sweeps differ in frequency")
 
     # in driven, out held: the gate node alone
     y11 = drive_in["i1"] / drive_in["vg"]
     y21 = drive_in["i2"] / drive_in["vg"]
-    c_in_sweep = (drive_in["i1"] / (1j * lna.omega(frequency) * (1 - drive_in["vg"]))).real
     # out driven, in held: subtract what the gate's own swing carries
     y12 = drive_out["i1"] - y11 * drive_out["vg"]
     y22 = drive_out["i2"] - y21 * drive_out["vg"]
 
-    mid = _row(folder / "core_port1.dat", frequency, MID_HZ)
+    mid = row_at(folder / "core_port1.dat", frequency, MID_HZ)
     w_mid = 2 * np.pi * frequency[mid]
 
     # g_m / (1 + j w tau) through the transconductance y21 - y12
@@ -96,7 +95,7 @@ def core(folder, temp_c):
         "c_f": -y12[mid].imag / w_mid,
         "c_g": (y11[mid] + y12[mid]).imag / w_mid,
         "c_o": (y22[mid] + y12[mid]).imag / w_mid,
-        "c_in": c_in_sweep[mid],
+        "c_in": (drive_in["i1"][mid] / (1j * w_mid * (1 - drive_in["vg"][mid]))).real,
     }
 
     # drain noise: the short-circuit current at 1 GHz less R_F's share through the gate
@@ -112,8 +111,8 @@ def core(folder, temp_c):
 def buffer(folder):
     folder = Path(folder)
     path = folder / "buffer_ac.dat"
-    frequency, columns = _sweep(path, ("gain", "iin"))
-    mid = _row(path, frequency, MID_HZ)
+    frequency, columns = read_sweep(path, ("gain", "iin"))
+    mid = row_at(path, frequency, MID_HZ)
     w_mid = 2 * np.pi * frequency[mid]
     inverse = 1 / columns["gain"][mid]
     a_b = 1 / inverse.real
@@ -131,8 +130,8 @@ def buffer(folder):
 def detector(folder):
     folder = Path(folder)
     path = folder / "detector_tap.dat"
-    frequency, columns = _sweep(path, ("itap",))
-    mid = _row(path, frequency, MID_HZ)
+    frequency, columns = read_sweep(path, ("itap",))
+    mid = row_at(path, frequency, MID_HZ)
     values = {"c_tap": columns["itap"][mid].imag / (2 * np.pi * frequency[mid])}
 
     law_path = folder / "detector_law.txt"

@@ -39,9 +39,8 @@ def curves(parameters):
     }
 
 
-def band_figures(parameters):
+def band_figures(parameters, values):
     band = (FREQUENCY >= BAND[0] - 1) & (FREQUENCY <= BAND[1] + 1)
-    values = curves(parameters)
     gain_3db = FREQUENCY[values["gain"] >= values["gain"].max() - 3]
     return {
         "gain_min_db": values["gain"][band].min(),
@@ -69,9 +68,8 @@ def touchstone(parameters, folder):
     network.write_touchstone(str(Path(folder) / network.name))
 
 
-def plot(corners, folder):
+def plot(all_curves, folder):
     titles = {"gain": ("Gain", "dB"), "s11": ("S11", "dB"), "nf": ("Noise figure", "dB")}
-    all_curves = {corner: curves(p) for corner, p in corners.items()}
     for name, (title, unit) in titles.items():
         figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
         for corner, values in all_curves.items():
@@ -102,12 +100,13 @@ def main(argv):
         return 1
     plot_folder.mkdir(parents=True, exist_ok=True)
     touchstone_folder.mkdir(parents=True, exist_ok=True)
-    plot(corners, plot_folder)
+    all_curves = {corner: curves(parameters) for corner, parameters in corners.items()}
+    plot(all_curves, plot_folder)
 
     names = None
     for corner, parameters in corners.items():
         touchstone(parameters, touchstone_folder)
-        figures = band_figures(parameters)
+        figures = band_figures(parameters, all_curves[corner])
         if names is None:
             names = list(figures)
             print("| corner | " + " | ".join(names) + " |")
