@@ -4,19 +4,7 @@ lna_bias testbench: start-up from a supply ramp, settled bias, ripple from vdd
 
 vdd vdd 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd})
 
-* lna_trim from its schematic netlist, at its reset code 8 (t = 1000)
-.include build/xschem/lna_trim.spice
-
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
-xtrim ibp vbt t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd 0 lna_trim
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 vdd 1k
-rt_n0 t_n0 vdd 1k
-rt_n1 t_n1 vdd 1k
-rt_n2 t_n2 vdd 1k
-rt_n3 t_n3 0 1k
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
 
 * buffer sink, 70 units of the vbn diode
 vbuf sink 0 0.45

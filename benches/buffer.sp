@@ -2,7 +2,7 @@
 .param vdd=1.8
 vdd vdd 0 {vdd}
 xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
 
 * the core's draw on vdd_lna and the PMOS diode that ibp pulls from
 rcore_load vdd_lna 0 160

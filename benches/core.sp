@@ -2,27 +2,22 @@
 .param vdd=1.8
 vdd vdd 0 {vdd}
 
-* bias, trim and buffer from their schematic netlists, which the deck reads itself: listed as cells
+* bias and buffer from their schematic netlists, which the deck reads itself: listed as cells
 * without a layout they would hold the row to the schematic
 .include build/xschem/lna_bias.spice
-.include build/xschem/lna_trim.spice
 .include build/xschem/lna_buffer.spice
 
 * vdd_lna at the isolator's drop below vdd, one source for the core and one for the buffer
 vlna vdd_lna 0 {vdd-0.37}
 vlna_buffer vdd_lna_buffer 0 {vdd-0.37}
 
-* bias with the trim at its reset code 8 (t = 1000)
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
-xtrim ibp vbt t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd 0 lna_trim
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 vdd 1k
-rt_n0 t_n0 vdd 1k
-rt_n1 t_n1 vdd 1k
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+
+* R_F bank at the reset code 0011, its switch gates driven through 1 kohm as the register does
+rt_n0 t_n0 0 1k
+rt_n1 t_n1 0 1k
 rt_n2 t_n2 vdd 1k
-rt_n3 t_n3 0 1k
+rt_n3 t_n3 vdd 1k
 
 * 50 ohm source, pad and series inductor as in spice/lna_top.spice
 vsource emf 0 dc 0 ac 1
@@ -33,7 +28,7 @@ lseries rf_in series_mid {l_series}
 rseries series_mid in {2*3.14159265*2.4e9*l_series/10}
 
 * fb joined to out, as lna_top does
-xcore in out out vcas ibp vdd_lna 0 lna_core
+xcore in out out vcas ibp vdd_lna 0 t_n0 t_n1 t_n2 t_n3 lna_core
 xbuffer out rf_out vbb vbn vdd_lna_buffer 0 lna_buffer
 cmixer rf_out 0 300f
 

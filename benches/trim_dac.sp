@@ -1,70 +1,89 @@
-lna_trim testbench: ibp at each of the 16 codes
+R_F bank of lna_core: R_F at each of the 16 codes, at 1 MHz and at 2.4 GHz
 .param vdd=1.8
 .csparam supply={vdd}
-
 vdd vdd 0 {vdd}
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
-xtrim ibp vbt t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd 0 lna_trim
 
-* code and its complement through 1 kohm, as the register drives them
-vt0 d0 0 0
-rt0 d0 t0 1k
-vt1 d1 0 0
-rt1 d1 t1 1k
-vt2 d2 0 0
-rt2 d2 t2 1k
-vt3 d3 0 0
-rt3 d3 t3 1k
-vt_n0 dn0 0 {vdd}
-rt_n0 dn0 t_n0 1k
-vt_n1 dn1 0 {vdd}
-rt_n1 dn1 t_n1 1k
-vt_n2 dn2 0 {vdd}
-rt_n2 dn2 t_n2 1k
-vt_n3 dn3 0 {vdd}
-rt_n3 dn3 t_n3 1k
+* bias from its schematic netlist, which the deck reads itself, as benches/core.sp does
+.include build/xschem/lna_bias.spice
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+vlna vdd_lna 0 {vdd-0.37}
 
-* core PMOS diode on vdd_lna, as in benches/bias.sp
-vlna lna 0 1.5
-xmdiode ibp ibp lna lna sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+* switch gates through 1 kohm, as the register drives them
+vt_n0 d0 0 0
+rt_n0 d0 t_n0 1k
+vt_n1 d1 0 0
+rt_n1 d1 t_n1 1k
+vt_n2 d2 0 0
+rt_n2 d2 t_n2 1k
+vt_n3 d3 0 0
+rt_n3 d3 t_n3 1k
+
+* The loop is closed at DC through 1 MH, so fb, out and the gate sit at V_GS1 as in the amplifier
+* and each switch sees its own source voltage. At AC the loop is open, and 1 A goes into fb, then
+* into in, which reaches the gate through C_in; the two give the Z matrix of the path from fb to
+* the gate, and R_F is the series element of its pi equivalent, -1/y21, so the bank's own
+* capacitance to the substrate is left out of it.
+xcore in out fb vcas ibp vdd_lna 0 t_n0 t_n1 t_n2 t_n3 lna_core
+lloop out fb 1meg
+ifb 0 fb dc 0 ac 1
+iin 0 in dc 0 ac 0
+rin in 0 1g
+
+.save v(fb) v(xcore.gate)
 
 .control
-save vlna#branch
-let ibp_ua = vector(16)
+let r_dc = vector(16)
+let r_rf = vector(16)
 let code = 0
 while code < 16
   let bit = code % 2
-  alter vt0 dc = $&bit*$&supply
-  alter vt_n0 dc = (1 - $&bit)*$&supply
+  alter vt_n0 dc = (1 - bit)*supply
   let bit = floor(code/2) % 2
-  alter vt1 dc = $&bit*$&supply
-  alter vt_n1 dc = (1 - $&bit)*$&supply
+  alter vt_n1 dc = (1 - bit)*supply
   let bit = floor(code/4) % 2
-  alter vt2 dc = $&bit*$&supply
-  alter vt_n2 dc = (1 - $&bit)*$&supply
+  alter vt_n2 dc = (1 - bit)*supply
   let bit = floor(code/8)
-  alter vt3 dc = $&bit*$&supply
-  alter vt_n3 dc = (1 - $&bit)*$&supply
-  op
-  let const.ibp_ua[const.code] = -1e6*i(vlna)
-  setplot const
+  alter vt_n3 dc = (1 - bit)*supply
+  foreach frequency 1e6 2.4e9
+    alter ifb acmag = 1
+    alter iin acmag = 0
+    ac lin 1 $frequency $frequency
+    let z11 = v(fb)
+    let z21 = v(xcore.gate)
+    set first = $curplot
+    alter ifb acmag = 0
+    alter iin acmag = 1
+    ac lin 1 $frequency $frequency
+    let series = real(({$first}.z11*v(xcore.gate) - v(fb)*{$first}.z21)/{$first}.z21)
+    if $frequency = 1e6
+      let const.r_dc[const.code] = series
+    else
+      let const.r_rf[const.code] = series
+    end
+    destroy all
+  end
   let code = code + 1
 end
 
-* steps and their spread
-let steps = ibp_ua[1,15] - ibp_ua[0,14]
-let trim_step_ua = mean(steps)
-let trim_step_error_lsb = maximum(abs(steps - trim_step_ua)) / trim_step_ua
-let trim_monotonic = minimum(steps) gt 0
-let trim_code0_ua = ibp_ua[0]
-let trim_code8_ua = ibp_ua[8]
-let trim_code15_ua = ibp_ua[15]
+* steps and their spread, at 1 MHz and at 2.4 GHz
+let steps = r_dc[1,15] - r_dc[0,14]
+let trim_step_ohm = mean(steps)
+let trim_step_error_lsb = maximum(abs(steps - trim_step_ohm)) / trim_step_ohm
+let steps_rf = r_rf[1,15] - r_rf[0,14]
+let trim_step_rf_ohm = mean(steps_rf)
+let trim_step_error_rf_lsb = maximum(abs(steps_rf - trim_step_rf_ohm)) / trim_step_rf_ohm
+let trim_monotonic = (minimum(steps) gt 0) * (minimum(steps_rf) gt 0)
 echo "trim_monotonic = $&trim_monotonic"
 echo "trim_step_error_lsb = $&trim_step_error_lsb"
-echo "trim_code0_ua = $&trim_code0_ua"
-echo "trim_code8_ua = $&trim_code8_ua"
-echo "trim_code15_ua = $&trim_code15_ua"
-echo "trim_step_ua = $&trim_step_ua"
+echo "trim_step_error_rf_lsb = $&trim_step_error_rf_lsb"
+echo "trim_step_ohm = $&trim_step_ohm"
+echo "trim_step_rf_ohm = $&trim_step_rf_ohm"
+foreach point 0 3 15
+  let value = r_dc[$point]
+  echo "rf_code{$point}_ohm = $&value"
+  let value = r_rf[$point]
+  echo "rf_code{$point}_rf_ohm = $&value"
+end
+print r_dc r_rf
 .endc
 .end

@@ -102,15 +102,14 @@ tap p 0 51.0 40.8 51.8
 # latch-up: a tap row under M17 and M18, which sit more than 15 um from the spine
 tap p 41.6 52.0 80.0 52.8
 
-# NMOS array: M1, its K units and the ibp sink in one common-centroid row. M14D stays in
-# the row as a dummy with its drain on vss; the ng bus is the port vbt.
+# NMOS array: M1, its K units and the ibp sink in one common-centroid row
 
 set nmos_y 58.0
 set nmos_units {dummy M14A M2A M14B M2B M1 M2C M14C M2D M14D dummy}
 set nmos_bus {vss 54.0 ns 56.0 ng 58.0 pg 60.0 ibp 62.0}
 array set nmos_nets {
     dummy {vss vss vss}
-    M14A {vss ibp vss} M14B {vss ibp vss} M14C {vss ibp vss} M14D {vss vss vss}
+    M14A {vss ibp vss} M14B {vss ibp vss} M14C {vss ibp vss} M14D {vss ibp vss}
     M2A {ns pg ns} M2B {ns pg ns} M2C {ns pg ns} M2D {ns pg ns}
     M1 {vss ng vss}
 }
@@ -218,7 +217,7 @@ via2 19.8 62.0
 vwire m3 23.2 59.8 71.6 0.6
 via2 23.2 60.0
 via2 23.2 71.4
-vwire m3 26.6 57.8 $height 0.6
+vwire m3 26.6 57.8 74.4 0.6
 via2 26.6 58.0
 via2 26.6 74.2
 vwire m3 30.0 48.7 $height 0.6
@@ -356,7 +355,6 @@ pin vbb m3 33.1 92.4 33.7 93.0 4
 pin vbn m3 12.7 92.4 13.3 93.0 5
 pin vdn m3 16.1 92.4 16.7 93.0 6
 pin ibp m3 19.5 92.4 20.1 93.0 7
-pin vbt m3 26.3 92.4 26.9 93.0 8
 
 box 65.655um 62.0um 66.055um 62.4um
 label su c m3

@@ -1,10 +1,11 @@
-// Test-mode decode and the bias trim register
+// Test-mode decode and the gain trim register
 //
 // The decode is combinational, with det_en following tm_en and tm_sel closing tap a or
 // tap b only while tm_en is high. The trim register loads trim_d on a rising clk while
-// trim_we is high and drives the code t and its complement t_n to the trim DAC. rst_n low
-// forces the mid-scale code at once, and a two-flop synchronizer releases the register on
-// the second rising clk after rst_n rises, so the third edge is the first that can write.
+// trim_we is high and drives the code t and its complement t_n, whose bits close the legs of
+// the R_F bank in the core. rst_n low forces code 0011 at once, which gives the untrimmed R_F,
+// and a two-flop synchronizer releases the register on the second rising clk after rst_n
+// rises, so the third edge is the first that can write.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -32,7 +33,7 @@ module lna_ctrl (
     assign sel_a_n = ~sel_a;
     assign sel_b_n = ~sel_b;
 
-    localparam logic [3:0] RESET_CODE = 4'b1000;
+    localparam logic [3:0] RESET_CODE = 4'b0011;
 
     // reset synchronizer
     logic [1:0] reset_sync;

@@ -16,9 +16,8 @@ lseries rf_in series_mid {l_series}
 rseries series_mid in {2*3.14159265*2.4e9*l_series/10}
 
 xisolator vdd vdd_lna vss lna_isolator
-xbias vdd vss vcas vbb vbn vdn ibp vbt lna_bias
-xtrim ibp vbt t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd vss lna_trim
-xcore in out fb vcas ibp vdd_lna vss lna_core
+xbias vdd vss vcas vbb vbn vdn ibp lna_bias
+xcore in out fb vcas ibp vdd_lna vss t_n0 t_n1 t_n2 t_n3 lna_core
 xbuffer out rf_out vbb vbn vdd_lna vss lna_buffer
 xdetector rf_in rf_out det_out det_en sel_a sel_a_n sel_b sel_b_n vdn vdd vss lna_detector
 xctrl tm_en tm_sel clk rst_n trim_we trim_d0 trim_d1 trim_d2 trim_d3 det_en sel_a sel_a_n sel_b sel_b_n

@@ -35,7 +35,7 @@ module lna_ctrl_tb;
     localparam logic [4:0] TAP_A = 5'b1_10_01;
     localparam logic [4:0] TAP_B = 5'b1_01_10;
 
-    localparam logic [3:0] RESET_CODE = 4'b1000;
+    localparam logic [3:0] RESET_CODE = 4'b0011;
 
     wire [4:0] outputs = {det_en, sel_a, sel_a_n, sel_b, sel_b_n};
     string names [5] = '{"det_en", "sel_a", "sel_a_n", "sel_b", "sel_b_n"};

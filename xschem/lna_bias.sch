@@ -11,13 +11,12 @@ C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=vbb}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=vbn}
 C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=vdn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=ibp}
-C {devices/opin.sym} -400 -390 0 0 {name=p8 lab=vbt}
 T {Constant-gm core} 0 -700 0 0 0.5 0.5 {}
 T {Drawn in layout/lna_bias.tcl; every unit of W 40 or W 20 is drawn as two fingers, which LVS merges} 0 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M3 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 lab=pg}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=vbt}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=ng}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 lab=vdd}
 T {W 40 L 1, wide for a low V_SG at 1.62 V} 60 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=M4 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,32 +26,32 @@ C {devices/lab_pin.sym} 520 -470 0 1 {name=l7 lab=pg}
 C {devices/lab_pin.sym} 520 -500 0 1 {name=l8 lab=vdd}
 T {diode of the PMOS mirror, 25 uA a unit; the seven units share one row, M5 M10 M3 M4 M8 M12 M6, with a dummy at each end} 560 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l9 lab=vbt}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l10 lab=vbt}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l9 lab=ng}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l10 lab=ng}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 lab=vss}
 T {W 20 L 1, near weak inversion so ibp saturates early} 60 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M2A W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l13 lab=pg}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l14 lab=vbt}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l14 lab=ng}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l16 lab=vss}
 T {K = 4 units of M1, drawn apart for matching: one row M14 M2 M14 M2 M1 M2 M14 M2 M14 with a tied-off dummy at each end} 560 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=M2B W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l17 lab=pg}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=vbt}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=ng}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l19 lab=ns}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l20 lab=vss}
 T {unit of K} 960 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M2C W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l21 lab=pg}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l22 lab=vbt}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l22 lab=ng}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l23 lab=ns}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l24 lab=vss}
 T {unit of K} 1360 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=M2D W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -330 0 1 {name=l25 lab=pg}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l26 lab=vbt}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l26 lab=ng}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l27 lab=ns}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l28 lab=vss}
 T {unit of K} 1760 -280 0 0 0.3 0.3 {}
@@ -76,10 +75,10 @@ C {devices/lab_pin.sym} 20 400 0 1 {name=l39 lab=vdd}
 T {L 10 each, a single L 20 fails in the ss models} 60 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M17 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l40 lab=su}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l41 lab=vbt}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l41 lab=ng}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l43 lab=vss}
-T {sense, pulls su low once vbt rises} 560 420 0 0 0.3 0.3 {}
+T {sense, pulls su low once ng rises} 560 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M18 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l44 lab=pg}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l45 lab=su}
@@ -119,28 +118,28 @@ C {devices/lab_pin.sym} 1020 1000 0 1 {name=l67 lab=vss}
 T {W 5 L 0.5, the unit of the detector sink} 1060 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M14A W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l68 lab=ibp}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l69 lab=vbt}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l69 lab=ng}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l71 lab=vss}
-T {3 units of M1 give the fixed 75 uA; lna_trim adds 3.125 uA steps from vbt} 1560 1020 0 0 0.3 0.3 {}
+T {4 units of M1 give 100 uA} 1560 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=M14B W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=l72 lab=ibp}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l73 lab=vbt}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l73 lab=ng}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l75 lab=vss}
 T {unit, V_DSsat about 0.1 V} 2060 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1000 0 0 {name=M14C W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 970 0 1 {name=l76 lab=ibp}
-C {devices/lab_pin.sym} 2480 1000 0 0 {name=l77 lab=vbt}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l77 lab=ng}
 C {devices/lab_pin.sym} 2520 1030 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 2520 1000 0 1 {name=l79 lab=vss}
 T {unit} 2560 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1000 0 0 {name=M14D W=20 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 970 0 1 {name=l80 lab=vss}
-C {devices/lab_pin.sym} 2980 1000 0 0 {name=l81 lab=vbt}
+C {devices/lab_pin.sym} 3020 970 0 1 {name=l80 lab=ibp}
+C {devices/lab_pin.sym} 2980 1000 0 0 {name=l81 lab=ng}
 C {devices/lab_pin.sym} 3020 1030 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 3020 1000 0 1 {name=l83 lab=vss}
-T {dummy in the common-centroid row, drain on vss; its gate stays on vbt, so LVS keeps it} 3060 1020 0 0 0.3 0.3 {}
+T {unit} 3060 1020 0 0 0.3 0.3 {}
 T {Cascode and follower gate bias} 0 1300 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M10 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l84 lab=vdd}

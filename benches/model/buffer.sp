@@ -2,21 +2,16 @@
 
 vdd vdd 0 {vdd}
 xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
 
-* trim at its reset code 8 (t = 1000)
-xtrim ibp vbt t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd 0 lna_trim
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 vdd 1k
-rt_n0 t_n0 vdd 1k
-rt_n1 t_n1 vdd 1k
+* R_F bank at the reset code 0011
+rt_n0 t_n0 0 1k
+rt_n1 t_n1 0 1k
 rt_n2 t_n2 vdd 1k
-rt_n3 t_n3 0 1k
+rt_n3 t_n3 vdd 1k
 
 * the core biased on its own, so vdd_lna and ibp sit where they do in the amplifier
-xcore core_in core_out core_out vcas ibp vdd_lna 0 lna_core
+xcore core_in core_out core_out vcas ibp vdd_lna 0 t_n0 t_n1 t_n2 t_n3 lna_core
 vcore_in core_in 0 0
 
 * the core's output as an ideal port, so the buffer's own input admittance is read

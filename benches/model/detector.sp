@@ -3,8 +3,13 @@
 
 vdd vdd 0 {vdd}
 xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
-xcore core_in core_out core_out vcas ibp vdd_lna 0 lna_core
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+xcore core_in core_out core_out vcas ibp vdd_lna 0 t_n0 t_n1 t_n2 t_n3 lna_core
+rt_n0 t_n0 0 1k
+rt_n1 t_n1 0 1k
+rt_n2 t_n2 vdd 1k
+rt_n3 t_n3 vdd 1k
+
 vcore_in core_in 0 0
 
 * the taps driven as ideal ports, at the DC levels of rf_in and rf_out
