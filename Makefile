@@ -51,14 +51,18 @@ logic:
 
 flow: build/flow/sources.sha256
 
+# ORFS under make -j stops at once on a missing 2_1_floorplan.sdc, so the flow's own make
+# gets no job server and runs serially, whatever -j this make was given
 build/flow/sources.sha256: $(FLOW_SOURCES)
-	flow/run.sh
+	MAKEFLAGS= MAKELEVEL= flow/run.sh
 
 ctrl: build/spice/lna_ctrl.spice
 
+# and the same with its register held in reset, for the test-mode readings
 build/spice/lna_ctrl.spice: build/flow/sources.sha256 flow/spice.py signoff/wilmatch_lna.toml
 	@mkdir -p build/spice
-	python3 flow/spice.py $(FLOW_RESULTS)/6_final.v $@ --config signoff/wilmatch_lna.toml
+	python3 flow/spice.py $(FLOW_RESULTS)/6_final.v $@ --config signoff/wilmatch_lna.toml \
+	  --held build/spice/lna_ctrl_held.spice
 
 sim: netlists layout merged ctrl
 	@for bench in $(MAIN_BENCHES); do \

@@ -1,7 +1,9 @@
 * wilmatch-lna input compression at 2.4 GHz, tone sweep from -35 to -5 dBm
 .param vdd=1.8
 .include spice/lna_top.spice
-.include build/spice/lna_ctrl.spice
+
+* rst_n stays low through the sweep, so the register is simulated held in reset (flow/spice.py)
+.include build/spice/lna_ctrl_held.spice
 
 vdd vdd 0 {vdd}
 vtm_en tm_en_drive 0 0

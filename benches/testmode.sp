@@ -2,7 +2,12 @@
 .param vdd=1.8
 .csparam supply={vdd}
 .include spice/lna_top.spice
-.include build/spice/lna_ctrl.spice
+
+* rst_n stays low through every analysis here, so the register is simulated held in reset: its
+* flip-flops as the kit's tie cells at their reset outputs, with the decode and the output
+* drivers of t and t_n as routed (flow/spice.py). The switching register cost four fifths of
+* each step.
+.include build/spice/lna_ctrl_held.spice
 
 vdd vdd 0 {vdd}
 vtm_en tm_en_drive 0 {vdd}

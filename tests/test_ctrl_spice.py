@@ -218,3 +218,31 @@ def test_cell_missing_from_config(tmp_path):
     result, target = run(tmp_path, NETLIST, "--config", str(config))
     assert result.returncode != 0
     assert "sky130_fd_sc_hd__and2_1" in result.stderr
+
+
+def test_held_register_ties_flops_and_drops_what_then_drives_nothing(tmp_path):
+    held = tmp_path / "held.spice"
+    result, target = run(tmp_path, NETLIST, "--held", str(held))
+    assert result.returncode == 0, result.stderr
+    assert elements(target)["xt_3___DFFE_PN1P_"][-1] == "sky130_fd_sc_hd__dfstp_1"
+    found = elements(held)
+    # the set flip-flop holds t3 high, and the reset one, with nothing left to reset, goes
+    assert found["xt_3___DFFE_PN1P_"] == ["vss", "vss", "vdd", "vdd", "t3", "open_t_3___DFFE_PN1P__LO",
+                                         "sky130_fd_sc_hd__conb_1"]
+    assert "xreset_sync_1___DFF_PN0_" not in found
+    # muxes whose outputs now reach nothing go; the one feeding the t drivers stays
+    assert "x_4_" not in found and "x_5_" not in found
+    assert "x_6_" in found and "xt0_driver" in found
+    assert "xspare" not in found
+    for kept in ("x_0_", "x_1_", "x_2_", "x_3_", "xoutput4", "x_8_", "x_11_"):
+        assert kept in found
+    assert SUBCKT + "\n" in held.read_text()
+
+
+def test_held_register_refuses_a_flop_of_unknown_reset_state(tmp_path):
+    text = NETLIST.replace("sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfxtp_1")
+    text = text.replace("    .SET_B(\\reset_sync[1] ),\n", "")
+    assert text != NETLIST
+    result, _ = run(tmp_path, text, "--held", str(tmp_path / "held.spice"))
+    assert result.returncode != 0
+    assert "no held state known" in result.stderr
