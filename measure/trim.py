@@ -1,4 +1,5 @@
-"""Command bench `trim`: the tester's trim search on the whole circuit, from detector readings alone."""
+"""Command benches `trim` and `trim_ends`: the tester's trim search on the whole circuit, from
+detector readings alone, and the match and loop margin at both end codes."""
 
 import math
 import re
@@ -11,7 +12,8 @@ from measure import metrics, post
 from measure.command import ROOT, BenchError, compose, environment, prepare, printed, run
 from measure.spicedata import SpiceDataError
 
-RESET_CODE = 8
+RESET_CODE = 3
+END_CODES = (0, 15)
 CODES = 16
 MAX_READINGS = 3
 
@@ -20,9 +22,9 @@ MAX_READINGS = 3
 # The target sits midway between the slow corners' ratio at code 0 and ff_cold's at code 15;
 # the error is the mean of the five corners' readings at the reset code, and the step the
 # model bench's at tt (design failure note 'Trim target out of reach at ff_hot').
-TARGET_DB = 14.2
-MEAN_READING_ERROR_DB = -0.17
-FIRST_STEP_DB_PER_CODE = 0.0105
+TARGET_DB = 14.1
+MEAN_READING_ERROR_DB = -0.2
+FIRST_STEP_DB_PER_CODE = 0.13
 
 
 class SearchError(ValueError):
@@ -96,8 +98,10 @@ class Bench:
         return values
 
     def read(self, code):
-        """G_t at `code`: the code written, then tone-on and tone-off readings at each tap."""
-        values = self.held_deck("benches/trim/reading.sp", f"reading_{code}", self.hold(code), code,
+        """G_t at `code`: the code written, then tone-on and tone-off readings at each tap. At the
+        reset code rst_n stays low instead, which holds the code with no write."""
+        lines = [".param reset_released=0"] if code == RESET_CODE else self.hold(code)
+        values = self.held_deck("benches/trim/reading.sp", f"reading_{code}", lines, code,
                                 ("a_on_v", "a_off_v", "b_on_v", "b_off_v"))
         return reading_gain_db(values)
 
@@ -128,8 +132,28 @@ class Bench:
     def match(self, name, lines, code):
         return self.held_deck("benches/trim/match.sp", name, lines, code, ("s11_max_db",))
 
+    def loop(self, name, lines, code):
+        """Least phase margin of the feedback loop at `code`."""
+        self.held_deck("benches/trim/stability.sp", name, opened_loop(lines), code, ())
+        [(_, pm_deg), *_] = post.post_stability(self.folder)
+        (self.folder / "loop.dat").unlink()
+        return pm_deg
 
-CTRL_SPICE = "build/spice/lna_ctrl.spice"
+
+def opened_loop(lines):
+    """Nodesets for the probe deck, which opens the loop between out and fb where lna_top joins
+    them: lna_top's own out net goes, and its value sets out and fb."""
+    opened = []
+    for line in lines:
+        node = line.split("v(", 1)[1].split(")", 1)[0] if line.startswith(".nodeset") else ""
+        if node == "xtop.out":
+            value = line.split("=", 1)[1]
+            opened += [f".nodeset v(out)={value}", f".nodeset v(fb)={value}"]
+        elif not node.startswith("xtop.") or node.startswith("xtop.xamp."):
+            opened.append(line)
+    return opened
+
+
 CTRL_PATH = "xtop.xamp.xctrl"
 FLOP = re.compile(r"__df[a-z]*_\d+$")
 
@@ -206,45 +230,72 @@ def nodesets(state):
     return lines
 
 
-def main():
-    try:
-        env = environment()
-        names = flop_state_nodes((ROOT / CTRL_SPICE).read_text(), Path(env["SIGNOFF_NETLIST"]).read_text())
-        bench = Bench(Path(env["SIGNOFF_DIR"]).resolve(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], names)
-        chosen, history = search(bench.read)
-
-        trimmed = bench.small_signal("trimmed", bench.hold(chosen), chosen)
-        matched = bench.match("trimmed_match", bench.hold(chosen), chosen)
-        reset = bench.small_signal("reset", [".param reset_released=0"], RESET_CODE)
-    except (BenchError, SearchError, SpiceDataError, post.PostError, metrics.MeasureError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-
-    rows = [
-        ("trim_code", chosen),
-        ("trim_readings", len(history)),
-        ("trim_error_db", trimmed["ratio_2g4_db"] - TARGET_DB),
-        ("trim_ratio_db", trimmed["ratio_2g4_db"]),
-        ("trim_s11_db", matched["s11_max_db"]),
-        ("trim_nf_db", trimmed["nf_db"]),
-        ("trim_gain_db", trimmed["gain_min_db"]),
-        ("trim_gain_2g4_db", trimmed["gain_2g4_db"]),
-        ("trim_reading_error_db", history[chosen] - trimmed["ratio_2g4_db"]),
-        ("reset_ratio_db", reset["ratio_2g4_db"]),
-        ("reset_gain_2g4_db", reset["gain_2g4_db"]),
-        ("reset_reading_error_db", history[RESET_CODE] - reset["ratio_2g4_db"]),
-    ]
+def report(rows):
+    """Print each figure, or stop on one that is not a finite number."""
     for name, value in rows:
         if isinstance(value, int):
             print(f"{name} = {value}")
         elif not np.isfinite(value):
-            print(f"trim: {name} is not finite", file=sys.stderr)
-            return 1
+            raise SearchError(f"{name} is not finite")
         else:
             print(f"{name} = {value:.4f}")
+
+
+def trimmed(bench):
+    """The tester's search, then the binding rows at the code that it chose and at reset."""
+    chosen, history = search(bench.read)
+    held = bench.hold(chosen) if chosen != RESET_CODE else [".param reset_released=0"]
+    at_chosen = bench.small_signal("trimmed", held, chosen)
+    matched = bench.match("trimmed_match", held, chosen)
+    reset = bench.small_signal("reset", [".param reset_released=0"], RESET_CODE)
+    report([
+        ("trim_code", chosen),
+        ("trim_readings", len(history)),
+        ("trim_error_db", at_chosen["ratio_2g4_db"] - TARGET_DB),
+        ("trim_ratio_db", at_chosen["ratio_2g4_db"]),
+        ("trim_s11_db", matched["s11_max_db"]),
+        ("trim_nf_db", at_chosen["nf_db"]),
+        ("trim_gain_db", at_chosen["gain_min_db"]),
+        ("trim_gain_2g4_db", at_chosen["gain_2g4_db"]),
+        ("trim_reading_error_db", history[chosen] - at_chosen["ratio_2g4_db"]),
+        ("reset_ratio_db", reset["ratio_2g4_db"]),
+        ("reset_gain_2g4_db", reset["gain_2g4_db"]),
+        ("reset_reading_error_db", history[RESET_CODE] - reset["ratio_2g4_db"]),
+    ])
     # the readings by code, for a look at the search; the codes differ from run to run
     lines = [f"{code} {reading:.4f}" for code, reading in history.items()]
     (bench.folder / "readings.txt").write_text("code reading_db\n" + "\n".join(lines) + "\n")
+
+
+def ends(bench):
+    """Match, loop margin, ratio and noise at both end codes of the bank."""
+    rows = []
+    for code in END_CODES:
+        held = bench.hold(code)
+        values = bench.small_signal(f"code{code}", held, code)
+        rows += [
+            (f"s11_code{code}_db", bench.match(f"code{code}_match", held, code)["s11_max_db"]),
+            (f"pm_code{code}_deg", bench.loop(f"code{code}_loop", held, code)),
+            (f"ratio_code{code}_db", values["ratio_2g4_db"]),
+            (f"gain_code{code}_db", values["gain_min_db"]),
+            (f"nf_code{code}_db", values["nf_db"]),
+        ]
+    report(rows)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    task = {"search": trimmed, "ends": ends}.get(argv[0] if argv else "search")
+    if task is None or len(argv) > 1:
+        print("usage: python3 -m measure.trim [search | ends]", file=sys.stderr)
+        return 2
+    try:
+        env = environment()
+        names = flop_state_nodes((ROOT / CTRL_SPICE).read_text(), Path(env["SIGNOFF_NETLIST"]).read_text())
+        task(Bench(Path(env["SIGNOFF_DIR"]).resolve(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], names))
+    except (BenchError, SearchError, SpiceDataError, post.PostError, metrics.MeasureError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

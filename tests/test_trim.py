@@ -5,73 +5,79 @@ import math
 import pytest
 
 from measure.command import BenchError
-from measure.trim import (SearchError, bits, final_state, flop_state_nodes, nodesets, reading_gain_db,
-                          search, subcircuits)
+from measure.trim import (RESET_CODE, SearchError, bits, final_state, flop_state_nodes, main, nodesets,
+                          opened_loop, reading_gain_db, search, subcircuits)
 
 
 def linear(slope, at_reset, calls=None):
     def read(code):
         if calls is not None:
             calls.append(code)
-        return at_reset + slope * (code - 8)
+        return at_reset + slope * (code - RESET_CODE)
     return read
+
+
+def test_reset_code_gives_the_untrimmed_r_f_near_the_bottom():
+    assert RESET_CODE == 3
+    assert bits(RESET_CODE) == [1, 1, 0, 0]
 
 
 def test_lands_on_the_code_nearest_target():
     calls = []
-    # 0.05 dB a code, 0.2 dB high at the reset code: the answer is code 4
-    chosen, history = search(linear(0.05, 14.5, calls), target=14.3, error=0.0, step=0.05)
-    assert chosen == 4
-    assert calls == [8, 4]
-    assert history == {8: pytest.approx(14.5), 4: pytest.approx(14.3)}
+    # 0.05 dB a code, 0.2 dB low at the reset code: the answer is code 7
+    chosen, history = search(linear(0.05, 14.1, calls), target=14.3, error=0.0, step=0.05)
+    assert chosen == 7
+    assert calls == [3, 7]
+    assert history == {3: pytest.approx(14.1), 7: pytest.approx(14.3)}
 
 
-def test_goes_up_as_well_as_down():
-    chosen, _ = search(linear(0.05, 14.1, None), target=14.3, error=0.0, step=0.05)
-    assert chosen == 12
+def test_goes_down_as_well_as_up():
+    chosen, _ = search(linear(0.05, 14.45, None), target=14.3, error=0.0, step=0.05)
+    assert chosen == 0
 
 
 def test_mean_reading_error_is_subtracted():
     # readings 0.3 dB low: with the error given, the target is reached at the reset code
     chosen, history = search(linear(0.05, 14.0, None), target=14.3, error=-0.3, step=0.05)
-    assert chosen == 8
-    assert list(history) == [8]
+    assert chosen == 3
+    assert list(history) == [3]
 
 
 def test_second_step_takes_the_measured_slope():
     calls = []
-    # the model's step is half the circuit's, so the first step overshoots to code 0 and the
-    # secant brings the search back to code 4
-    chosen, _ = search(linear(0.1, 14.7, calls), target=14.3, error=0.0, step=0.05)
-    assert calls == [8, 0, 4]
-    assert chosen == 4
+    # the model's step is half the circuit's, so the first step overshoots to code 11 and the
+    # secant brings the search back to code 7
+    chosen, _ = search(linear(0.1, 13.9, calls), target=14.3, error=0.0, step=0.05)
+    assert calls == [3, 11, 7]
+    assert chosen == 7
 
 
 def test_at_most_three_readings():
     calls = []
     # a reading that bends with the code, so that no secant lands exactly
     chosen, history = search(lambda code: calls.append(code) or 14.0 + 0.3 * math.sqrt(code),
-                             target=14.5, error=0.0, step=0.1)
-    assert len(calls) == 3
-    assert chosen == min(history, key=lambda code: abs(history[code] - 14.0))
+                             target=15.0, error=0.0, step=0.1)
+    assert calls == [3, 8, 10]
+    assert chosen == min(history, key=lambda code: abs(history[code] - 15.0))
+    assert chosen == 10
 
 
 def test_stops_at_the_rail_when_the_target_is_out_of_reach():
     calls = []
     chosen, _ = search(linear(0.02, 12.5, calls), target=14.1, error=0.0, step=0.02)
     assert chosen == 15
-    assert calls == [8, 15]
+    assert calls == [3, 15]
 
 
 def test_falling_reading_keeps_the_model_step():
     calls = []
-    readings = {8: 14.5, 4: 14.52, 0: 14.4}
+    readings = {3: 14.0, 9: 13.98, 15: 14.3}
     chosen, _ = search(lambda code: calls.append(code) or readings[code],
                        target=14.3, error=0.0, step=0.05)
-    assert calls[:2] == [8, 4]
-    # the secant falls with the code, so the next step uses 0.05 dB a code: 4 - 0.22 / 0.05
-    assert calls[2] == 0
-    assert chosen == 0
+    assert calls[:2] == [3, 9]
+    # the secant falls with the code, so the next step uses 0.05 dB a code: 9 + 0.32 / 0.05
+    assert calls[2] == 15
+    assert chosen == 15
 
 
 def test_step_that_does_not_rise_is_refused():
@@ -158,3 +164,16 @@ def test_final_state_of_a_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(BenchError):
         final_state(path)
+
+
+def test_loop_nodesets_split_lna_tops_out_into_out_and_fb():
+    lines = [".param reset_released=1", ".nodeset v(xtop.out)=0.71", ".nodeset v(xtop.xamp.gate)=0.7",
+             ".nodeset v(rf_out)=0.45", ".nodeset v(xtop.other)=1"]
+    assert opened_loop(lines) == [".param reset_released=1", ".nodeset v(out)=0.71", ".nodeset v(fb)=0.71",
+                                  ".nodeset v(xtop.xamp.gate)=0.7", ".nodeset v(rf_out)=0.45"]
+
+
+def test_unknown_task_is_refused(capsys):
+    assert main(["calibrate"]) == 2
+    assert main(["ends", "search"]) == 2
+    assert "usage" in capsys.readouterr().err
