@@ -1,6 +1,5 @@
 """Command bench `model`: the block decks and the whole circuit at one corner, then the model against them."""
 
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -15,9 +14,9 @@ DECKS = ("core", "buffer", "detector", "top_ac", "top_sp")
 COMPARE_HZ = 2.4e9
 BAND_HZ = (0.8e9, 2.5e9)
 
-# the core deck at the reset code, and again at both end codes for the trim's step
-RESET_CODE = 8
-END_CODES = (0, 15)
+# the core deck at the reset code, and again at both end codes for the R_F bank
+RESET_CODE = 3
+END_CODES = (0, lna.TOP_CODE)
 
 
 def transistor_figures(folder):
@@ -62,15 +61,17 @@ def figures(parameters, transistors):
     ]
 
 
-def trim_figures(parameters, at_codes):
-    """The tester's ratio at the reset code and both end codes, and its step a code."""
-    low, high = (dataclasses.replace(parameters, **at_codes[code]) for code in END_CODES)
-    return [
-        ("model_ratio_db", float(lna.ratio_db(parameters, COMPARE_HZ))),
-        (f"model_ratio_code{END_CODES[0]}_db", float(lna.ratio_db(low, COMPARE_HZ))),
-        (f"model_ratio_code{END_CODES[1]}_db", float(lna.ratio_db(high, COMPARE_HZ))),
-        ("model_step_db", lna.step_db(low, high, END_CODES[1] - END_CODES[0], COMPARE_HZ)),
-    ]
+def trim_figures(parameters, code0, code15):
+    """The tester's ratio at the reset code and at every code of the R_F bank, its step a code,
+    and the bank's R_F at the reset code and both ends."""
+    ratios = lna.trim_ratios_db(parameters, code0, code15, COMPARE_HZ)
+    rows = [("model_ratio_db", float(lna.ratio_db(parameters, COMPARE_HZ)))]
+    rows += [(f"model_ratio_code{code}_db", ratios[code]) for code in range(lna.TRIM_CODES)]
+    rows.append(("model_step_db", lna.trim_step_db(parameters, code0, code15, COMPARE_HZ)))
+    for code in (END_CODES[0], RESET_CODE, END_CODES[1]):
+        rows.append((f"model_rf_code{code}_ohm", lna.feedback_resistance(code, code0["r_f"], code15["r_f"])))
+    rows.append(("core_rf_reset_ohm", parameters.r_f))
+    return rows
 
 
 def main():
@@ -87,15 +88,15 @@ def main():
         parameters = extract.parameters(folder, env["SIGNOFF_CORNER"], temp_c, ROOT / "spice" / "lna_top.spice")
         lna.save_parameters(parameters, folder / "parameters.json")
 
-        at_codes = {}
+        ends = []
         for code in END_CODES:
             subfolder = prepare(folder / f"code{code}")
             compose("benches/model/core.sp", subfolder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                     lines=[f".param trim_code={code}"])
             run("core", subfolder)
-            at_codes[code] = extract.core(subfolder, temp_c)
+            ends.append(extract.bank(subfolder))
 
-        rows = figures(parameters, transistor_figures(folder)) + trim_figures(parameters, at_codes)
+        rows = figures(parameters, transistor_figures(folder)) + trim_figures(parameters, *ends)
     except (BenchError, extract.ExtractError, SpiceDataError, lna.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -66,13 +66,18 @@ def input_network(top_spice):
 
 # Core: the two-port at the gate from both drives
 
-def core(folder, temp_c):
+def core_two_port(folder):
+    """The y parameters at the gate at 1 GHz, with w there and the in drive's readings, from a
+    core deck's run."""
     folder = Path(folder)
     names = ("i1", "i2", "vg")
     frequency, drive_in = read_sweep(folder / "core_port1.dat", names)
     frequency_out, drive_out = read_sweep(folder / "core_port2.dat", names)
     if not np.array_equal(frequency, frequency_out):
         raise ExtractError(f"{folder}: the two core sweeps differ in frequency")
+    mid = row_at(folder / "core_port1.dat", frequency, MID_HZ)
+    drive_in = {name: drive_in[name][mid] for name in names}
+    drive_out = {name: drive_out[name][mid] for name in names}
 
     # in driven, out held: the gate node alone
     y11 = drive_in["i1"] / drive_in["vg"]
@@ -80,22 +85,37 @@ def core(folder, temp_c):
     # out driven, in held: subtract what the gate's own swing carries
     y12 = drive_out["i1"] - y11 * drive_out["vg"]
     y22 = drive_out["i2"] - y21 * drive_out["vg"]
+    return 2 * np.pi * frequency[mid], (y11, y12, y21, y22), drive_in
 
-    mid = row_at(folder / "core_port1.dat", frequency, MID_HZ)
-    w_mid = 2 * np.pi * frequency[mid]
+
+def bank(folder):
+    """R_F and the capacitances that the R_F bank moves with its code, from a core deck's run at
+    one code: R_F = -1 / Re(y12), C_f from -y12, C_g from y11 + y12, C_o from y22 + y12."""
+    w_mid, (y11, y12, _, y22), _ = core_two_port(folder)
+    conductance = -y12.real
+    if not np.isfinite(conductance) or conductance <= 0:
+        raise ExtractError(f"{folder}: R_F has no positive conductance ({conductance!r} S)")
+    return {
+        "r_f": float(1 / conductance),
+        "c_f": float(-y12.imag / w_mid),
+        "c_g": float((y11 + y12).imag / w_mid),
+        "c_o": float((y22 + y12).imag / w_mid),
+    }
+
+
+def core(folder, temp_c):
+    folder = Path(folder)
+    w_mid, (y11, y12, y21, y22), drive_in = core_two_port(folder)
 
     # g_m / (1 + j w tau) through the transconductance y21 - y12
-    inverse_g_m = 1 / (y21[mid] - y12[mid])
+    inverse_g_m = 1 / (y21 - y12)
     g_m = 1 / inverse_g_m.real
     values = {
-        "r_f": -1 / y12[mid].real,
+        **bank(folder),
         "g_m": g_m,
         "tau_m": inverse_g_m.imag * g_m / w_mid,
-        "g_o": (y22[mid] + y12[mid]).real,
-        "c_f": -y12[mid].imag / w_mid,
-        "c_g": (y11[mid] + y12[mid]).imag / w_mid,
-        "c_o": (y22[mid] + y12[mid]).imag / w_mid,
-        "c_in": (drive_in["i1"][mid] / (1j * w_mid * (1 - drive_in["vg"][mid]))).real,
+        "g_o": (y22 + y12).real,
+        "c_in": (drive_in["i1"] / (1j * w_mid * (1 - drive_in["vg"]))).real,
     }
 
     # drain noise: the short-circuit current at 1 GHz less R_F's share through the gate

@@ -8,7 +8,7 @@ drain noise current at out. Every parameter comes from block simulations (model/
 
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -194,12 +194,93 @@ def ratio_db(p, frequency):
     return 20 * np.log10(np.abs(voltage_gain(p, frequency) / (2 * input_voltage(p, frequency))))
 
 
-def step_db(low, high, codes, frequency=TEST_TONE_HZ):
-    """The tester's ratio a trim code, from parameter sets taken at the lowest and highest codes,
-    `codes` apart."""
-    if codes <= 0:
-        raise ModelError(f"codes apart must be positive, not {codes}")
-    return float(ratio_db(high, frequency) - ratio_db(low, frequency)) / codes
+# Trim bank of R_F
+
+TRIM_CODES = 16
+TOP_CODE = TRIM_CODES - 1
+BANK_NAMES = ("r_f", "c_f", "c_g", "c_o")
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} = {value!r} is not a finite number")
+    return float(value)
+
+
+def _closed_units(code):
+    """Unit legs closed at a code: leg k holds 2^k units and is closed while bit k is low."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= TOP_CODE:
+        raise ModelError(f"trim code {code!r} is not a whole number from 0 to {TOP_CODE}")
+    return TOP_CODE - int(code)
+
+
+def feedback_resistance(code, r_code0, r_code15):
+    """R_F of the trim bank at a code, from the bank's R_F at code 0 and at code 15.
+
+    R1 sits in parallel with four legs, and leg k (closed while bit k is low) is 2^(3-k)
+    resistor units in series with 2^k unit switches, so its conductance is 2^k times leg 0's,
+    switch included. The conductance of R_F is then linear in the code,
+
+        G(code) = G(15) + (15 - code) g_lsb,   g_lsb = (G(0) - G(15)) / 15,   G = 1 / R_F,
+
+    and R_F(code) = 1 / G(code) rises with the code, from every leg closed at 0 to R1 alone at 15.
+    """
+    closed = _closed_units(code)
+    r_code0 = _number("R_F at code 0", r_code0)
+    r_code15 = _number("R_F at code 15", r_code15)
+    if not 0 < r_code0 < r_code15:
+        raise ModelError(f"R_F of {r_code0:.4g} ohm at code 0 and {r_code15:.4g} ohm at code 15 "
+                         "do not rise from a positive value")
+
+    g_top = 1 / r_code15
+    g_lsb = (1 / r_code0 - g_top) / TOP_CODE
+    return 1 / (g_top + closed * g_lsb)
+
+
+def bank_capacitance(code, c_code0, c_code15):
+    """A capacitance that the bank moves, at a code: each closed unit switch adds its channel to
+    the gate and shares its unit's poly between gate and out, so
+
+        C(code) = C(15) + (15 - code) (C(0) - C(15)) / 15.
+    """
+    closed = _closed_units(code)
+    c_code0 = _number("capacitance at code 0", c_code0)
+    c_code15 = _number("capacitance at code 15", c_code15)
+    return c_code15 + closed * (c_code0 - c_code15) / TOP_CODE
+
+
+def _bank_ends(code0, code15):
+    ends = []
+    for code, values in ((0, code0), (TOP_CODE, code15)):
+        if not isinstance(values, dict):
+            raise ModelError(f"the bank at code {code} is not a table of {BANK_NAMES}")
+        missing = [name for name in BANK_NAMES if name not in values]
+        if missing:
+            raise ModelError(f"the bank at code {code} has no {missing}")
+        ends.append(values)
+    return ends
+
+
+def at_code(p, code, code0, code15):
+    """The parameter set at a trim code, from the bank's R_F, C_f, C_g and C_o at code 0 and at
+    code 15 (tables by name). Every other parameter stays where the reset code's run put it."""
+    code0, code15 = _bank_ends(code0, code15)
+    changes = {"r_f": feedback_resistance(code, code0["r_f"], code15["r_f"])}
+    for name in BANK_NAMES[1:]:
+        changes[name] = bank_capacitance(code, code0[name], code15[name])
+    return replace(p, **changes)
+
+
+def trim_ratios_db(p, code0, code15, frequency=TEST_TONE_HZ):
+    """The tester's ratio at every trim code, 0 to 15."""
+    return np.array([float(ratio_db(at_code(p, code, code0, code15), frequency))
+                     for code in range(TRIM_CODES)])
+
+
+def trim_step_db(p, code0, code15, frequency=TEST_TONE_HZ):
+    """Mean step of the tester's ratio a code, from code 0 to code 15."""
+    ratios = trim_ratios_db(p, code0, code15, frequency)
+    return float(ratios[-1] - ratios[0]) / TOP_CODE
 
 
 # Noise: the same network as nodal equations, one source at a time

@@ -193,12 +193,159 @@ def test_ratio_of_a_plain_core_is_its_gain():
     assert lna.ratio_db(p, 1.0) == pytest.approx(20 * math.log10(7.8 * 0.9), abs=1e-6)
 
 
-def test_step_per_code_in_both_orders():
-    low = parameters(l_series=1e-18, c_in=1e6, q_hz=1.0)
-    high = parameters(l_series=1e-18, c_in=1e6, q_hz=1.0, g_m=0.12)
-    # A_v at g_m 120 mS: -(48 - 1) 100 / 500 = -9.4
-    expected = 20 * math.log10(9.4 / 7.8) / 15
-    assert lna.step_db(low, high, 15, 1.0) == pytest.approx(expected, rel=1e-6)
-    assert lna.step_db(high, low, 15, 1.0) == pytest.approx(-expected, rel=1e-6)
+# R_F trim bank
+
+# a 520 ohm base beside four legs of 2^(3-k) units of 2.1 kohm, leg k closed while bit k is low,
+# with ideal switches
+BASE_OHM = 520.0
+UNIT_OHM = 2100.0
+
+
+def bank_by_legs(code):
+    conductance = 1 / BASE_OHM
+    for leg in range(4):
+        if not (code >> leg) & 1:
+            conductance += 1 / (2 ** (3 - leg) * UNIT_OHM)
+    return 1 / conductance
+
+
+def test_bank_at_its_end_and_reset_codes():
+    # every leg closed at code 0 adds 15 / 16.8 kohm, legs 2 and 3 at code 3 add 12 / 16.8 kohm
+    r_code0 = 1 / (1 / 520 + 15 / 16800)
+    assert r_code0 == pytest.approx(355.12, abs=0.01)
+    assert lna.feedback_resistance(0, r_code0, BASE_OHM) == pytest.approx(r_code0, rel=1e-12)
+    assert lna.feedback_resistance(3, r_code0, BASE_OHM) == pytest.approx(379.17, abs=0.01)
+    assert lna.feedback_resistance(15, r_code0, BASE_OHM) == pytest.approx(520.0, rel=1e-12)
+
+
+def test_bank_of_binary_legs_at_every_code():
+    for code in range(16):
+        assert lna.feedback_resistance(code, bank_by_legs(0), bank_by_legs(15)) \
+            == pytest.approx(bank_by_legs(code), rel=1e-12)
+
+
+def test_switch_resistance_scaled_with_its_leg_keeps_the_bank_linear():
+    # 2^k unit switches of 600 ohm in leg k, so every leg is 2^-k (8 units + one switch)
+    def bank(code):
+        conductance = 1 / BASE_OHM
+        for leg in range(4):
+            if not (code >> leg) & 1:
+                conductance += 1 / (2 ** (3 - leg) * UNIT_OHM + 600 / 2 ** leg)
+        return 1 / conductance
+    for code in range(16):
+        assert lna.feedback_resistance(code, bank(0), bank(15)) == pytest.approx(bank(code), rel=1e-12)
+
+
+# the bank's ends near tt: R_F rises with the code, C_g falls as the switches open
+CODE0 = {"r_f": 360.0, "c_f": 6.5e-15, "c_g": 943e-15, "c_o": 348e-15}
+CODE15 = {"r_f": 520.0, "c_f": 9.5e-15, "c_g": 893e-15, "c_o": 368e-15}
+
+
+def test_bank_capacitance_is_linear_in_closed_units():
+    assert lna.bank_capacitance(0, 943e-15, 893e-15) == pytest.approx(943e-15, rel=1e-12)
+    assert lna.bank_capacitance(3, 943e-15, 893e-15) == pytest.approx(933e-15, rel=1e-12)
+    assert lna.bank_capacitance(15, 943e-15, 893e-15) == pytest.approx(893e-15, rel=1e-12)
+
+
+def test_parameters_at_a_code():
+    p = lna.at_code(lna.Parameters(**TYPICAL), 3, CODE0, CODE15)
+    assert p.r_f == pytest.approx(lna.feedback_resistance(3, 360.0, 520.0), rel=1e-12)
+    assert p.c_g == pytest.approx(933e-15, rel=1e-12)
+    assert p.c_o == pytest.approx(352e-15, rel=1e-12)
+    assert p.c_f == pytest.approx(7.1e-15, rel=1e-12)
+    assert p.g_m == TYPICAL["g_m"]
+
+
+def test_ratio_rises_with_the_code():
+    p = lna.Parameters(**TYPICAL)
+    ratios = lna.trim_ratios_db(p, CODE0, CODE15)
+    assert len(ratios) == 16
+    assert np.all(np.diff(ratios) > 0)
+    assert lna.trim_step_db(p, CODE0, CODE15) == pytest.approx((ratios[15] - ratios[0]) / 15, rel=1e-12)
+
+
+def test_ratio_of_a_plain_core_at_the_top_code():
+    # no input network and no capacitance: at code 15 R_F is R1 alone,
+    # A_v = -(0.1 520 - 1) 100 / 620
+    p = parameters(l_series=1e-18, c_in=1e6, q_hz=1.0)
+    plain = {"c_f": 0.0, "c_g": 0.0, "c_o": 0.0}
+    ratios = lna.trim_ratios_db(p, dict(plain, r_f=360.0), dict(plain, r_f=520.0), 1.0)
+    assert ratios[15] == pytest.approx(20 * math.log10(51 * 100 / 620), abs=1e-6)
+
+
+@pytest.mark.parametrize("code, r_code0, r_code15", [
+    (16, 360.0, 520.0),
+    (-1, 360.0, 520.0),
+    (3.0, 360.0, 520.0),
+    ("3", 360.0, 520.0),
+    (True, 360.0, 520.0),
+    (None, 360.0, 520.0),
+    (3, None, 520.0),
+    (3, "360", 520.0),
+    (3, float("nan"), 520.0),
+    (3, 360.0, float("inf")),
+    (3, -360.0, 520.0),
+    (3, 0.0, 520.0),
+    (3, 520.0, 360.0),
+    (3, 520.0, 520.0),
+])
+def test_garbled_bank_input_fails(code, r_code0, r_code15):
     with pytest.raises(lna.ModelError):
-        lna.step_db(low, high, 0, 1.0)
+        lna.feedback_resistance(code, r_code0, r_code15)
+
+
+@pytest.mark.parametrize("code0", [
+    None,
+    [360.0, 6.5e-15, 943e-15, 348e-15],
+    {"r_f": 360.0, "c_f": 6.5e-15, "c_g": 943e-15},
+    dict(CODE0, c_g="943f"),
+])
+def test_garbled_bank_ends_fail(code0):
+    with pytest.raises(lna.ModelError):
+        lna.at_code(lna.Parameters(**TYPICAL), 3, code0, CODE15)
+
+
+def core_sweep(path, y11, y12, drive):
+    """A one-row core deck file at 1 GHz: port currents and the gate voltage for a known y."""
+    if drive == "in":
+        vg = 0.5
+        i1, i2 = y11 * vg, 0.0
+    else:
+        vg = 0.0
+        i1, i2 = y12, 0.0
+    columns = [1.0e9]
+    for value in (i1, i2, vg):
+        value = complex(value)
+        columns += [value.real, value.imag]
+    path.write_text(" frequency i1 i1 i2 i2 vg vg\n " + " ".join(f"{x:.12e}" for x in columns) + "\n")
+
+
+def test_bank_read_from_a_core_run(tmp_path):
+    w = 2 * math.pi * 1e9
+    y11 = 1 / 384.0 + 1j * w * (931e-15 + 11e-15)
+    y12 = -(1 / 384.0 + 1j * w * 11e-15)
+    core_sweep(tmp_path / "core_port1.dat", y11, y12, "in")
+    core_sweep(tmp_path / "core_port2.dat", y11, y12, "out")
+    bank = extract.bank(tmp_path)
+    assert bank["r_f"] == pytest.approx(384.0, rel=1e-9)
+    assert bank["c_f"] == pytest.approx(11e-15, rel=1e-9)
+    assert bank["c_g"] == pytest.approx(931e-15, rel=1e-9)
+
+
+def test_missing_core_run_fails(tmp_path):
+    with pytest.raises((extract.ExtractError, extract.SpiceDataError)):
+        extract.bank(tmp_path)
+
+
+def test_garbled_core_run_fails(tmp_path):
+    (tmp_path / "core_port1.dat").write_text(" frequency i1 i1\n 1.0e9 nonsense\n")
+    (tmp_path / "core_port2.dat").write_text("")
+    with pytest.raises((extract.ExtractError, extract.SpiceDataError)):
+        extract.bank(tmp_path)
+
+
+def test_core_run_with_no_feedback_conductance_fails(tmp_path):
+    core_sweep(tmp_path / "core_port1.dat", 0.01, 1e-3, "in")
+    core_sweep(tmp_path / "core_port2.dat", 0.01, 1e-3, "out")
+    with pytest.raises(extract.ExtractError, match="no positive conductance"):
+        extract.bank(tmp_path)

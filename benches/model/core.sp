@@ -2,18 +2,10 @@
 
 vdd vdd 0 {vdd}
 xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp vbt lna_bias
+xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
 
-* trim at the code that the model bench gives as trim_code, and its complement, through 1 kohm
-xtrim ibp vbt t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd 0 lna_trim
-vt0 t0_drive 0 {vdd*(floor(trim_code/1)%2)}
-rt0 t0_drive t0 1k
-vt1 t1_drive 0 {vdd*(floor(trim_code/2)%2)}
-rt1 t1_drive t1 1k
-vt2 t2_drive 0 {vdd*(floor(trim_code/4)%2)}
-rt2 t2_drive t2 1k
-vt3 t3_drive 0 {vdd*(floor(trim_code/8)%2)}
-rt3 t3_drive t3 1k
+* R_F bank at the model bench's trim_code, each t_n the complement of its bit through 1 kohm,
+* as the register drives it
 vt_n0 t_n0_drive 0 {vdd*(1 - floor(trim_code/1)%2)}
 rt_n0 t_n0_drive t_n0 1k
 vt_n1 t_n1_drive 0 {vdd*(1 - floor(trim_code/2)%2)}
@@ -23,7 +15,7 @@ rt_n2 t_n2_drive t_n2 1k
 vt_n3 t_n3_drive 0 {vdd*(1 - floor(trim_code/8)%2)}
 rt_n3 t_n3_drive t_n3 1k
 
-xcore in out out vcas ibp vdd_lna 0 lna_core
+xcore in out out vcas ibp vdd_lna 0 t_n0 t_n1 t_n2 t_n3 lna_core
 
 * the buffer draws its current through the isolator too, which sets vdd_lna
 vbuffer_in buffer_in 0 dc 0.82
