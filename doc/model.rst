@@ -43,7 +43,9 @@ Parameters
 command bench ``model`` (``model/bench.py``) runs through signoff's header and netlist at the
 corner of the run, so the core, the isolator and the bias are read extracted. Each deck biases
 its block with the real isolator and bias, and the core and the buffer both draw their
-current through the isolator as they do in the amplifier. Every block is linearised at 1 GHz,
+current through the isolator as they do in the amplifier. The core deck drives the R_F bank's
+switch gates from its parameter trim_code through 1 kohm, as the register does, and the bench
+runs it at the reset code 3 for the parameter set. Every block is linearised at 1 GHz,
 so the gain at 2.4 GHz is a prediction.
 
 .. list-table::
@@ -136,18 +138,69 @@ testmode bench reads -0.14 to -0.23 dB at tt, because it also carries the differ
 of the two tap paths and the load of tap a's switch on rf_in. The production test limits use
 the testmode bench's figures with mismatch for that reason.
 
-Trim step
----------
+R_F trim bank
+-------------
 
-The model bench also runs the core deck at codes 0 and 15 of the trim, takes the core's
-parameters from each, and prints the tester's ratio |V(rf_out)/V(rf_in)| at 2.4 GHz at both
-codes beside the reset code's, and their difference over 15 as the step a code. The buffer,
-detector and input network keep the reset code's parameters, because the trim moves only the
-core's current. In the CI run at commit 1f30baa the step is 0.0105 dB a code at tt, 0.0187 dB
-at ss_hot, 0.0157 dB at ss_cold, 0.0044 dB at ff_cold and 0.0089 dB at ff_hot. The production
-test and the trim bench take their first step from the figure at tt. The transistors move
-about as much (0.09 dB from code 8 to 0 at tt in the trim bench against 0.09 dB in the model),
-and the model's ratio sits about 0.16 dB above theirs, as its gain does.
+The gain trim acts on R_F. R1 (520 ohm) sits in parallel with four switched legs, and leg k
+is 2^(3-k) units of 2.1 kohm in series with 2^k unit switches, closed while t_n k is high, that
+is while bit k of the code is low. Each leg's conductance, switch included, is then 2^k times
+leg 0's, so the conductance of R_F is linear in the code and R_F rises with it:
+
+    G(code) = G(15) + (15 - code) g_lsb,   g_lsb = (G(0) - G(15)) / 15,   R_F(code) = 1 / G(code)
+
+The bank also moves capacitance. A closed switch puts its channel on the gate, and an open
+leg leaves its switch's drain and its poly on out alone, so from code 0 to code 15 C_g falls
+by about 50 fF while C_o rises by about 20 fF and C_f by 3 fF. We take those as linear in the
+closed units too:
+
+    C(code) = C(15) + (15 - code) (C(0) - C(15)) / 15,   for C_g, C_o and C_f
+
+The bench runs the core deck at codes 0 and 15 besides the reset code and reads R_F, C_f, C_g
+and C_o at each end (``extract.bank``). ``lna.at_code`` puts the bank's values at a code into
+the reset code's parameter set (``lna.feedback_resistance`` and ``lna.bank_capacitance``
+hold the two formulas), and the tester's ratio |V(rf_out)/V(rf_in)| at 2.4 GHz at every code
+comes from the same equations as the gain. The bench prints it as ``model_ratio_code0_db`` to
+``model_ratio_code15_db``, with ``model_step_db``, the ratio at code 15 less that at code 0
+over 15, which the tester's search takes as its first step. ``model_ratio_db`` is still the
+ratio of the reset code's own parameter set, and ``core_rf_reset_ohm`` its R_F.
+
+These are from ``signoff sim signoff/wilmatch_lna.toml model --corner tt --schematic`` and the
+same at ff_hot, at commit 39b2559, with every block from its schematic while lna_core's layout
+is redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - R_F at codes 0, 3 and 15 (bank)
+     - 360.8, 384.3, 519.8 ohm
+     - 321.2, 341.6, 457.9 ohm
+   * - R_F of the reset code's own run
+     - 384.3 ohm
+     - 341.6 ohm
+   * - ratio at codes 0, 3 and 15
+     - 14.00, 14.36, 15.96 dB
+     - 12.25, 12.60, 14.11 dB
+   * - mean step a code
+     - 0.131 dB
+     - 0.124 dB
+   * - gain at 2.4 GHz, model less transistors
+     - +0.24 dB
+     - +0.28 dB
+
+The steps are not quite equal in dB. At tt they grow from 0.119 dB (code 0 to 1) to 0.144 dB
+(code 14 to 15), because equal steps of conductance are longer steps of resistance as R_F
+rises.
+
+To check the two formulas we ran the same composed core deck by hand at all sixteen codes,
+with signoff's own ``.spiceinit`` and header from those runs (the hand runs at codes 0 and 15
+read exactly what the bench read), and took a whole parameter set at each code. At tt and
+ff_hot the bank's R_F lies within 0.06 ohm of the deck's at every code, C_g and C_o within
+2 fF, C_f within 1.1 fF, and the ratio within 0.008 dB of the ratio from the parameter set
+taken at that code. The capacitances are not exactly linear because the legs' poly does not
+scale with the code (leg 0 carries eight units and leg 3 one).
 
 A planted fault that moves the model
 ------------------------------------
