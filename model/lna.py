@@ -238,10 +238,12 @@ def feedback_resistance(code, r_code0, r_code15):
 
 
 def bank_capacitance(code, c_code0, c_code15):
-    """A capacitance that the bank moves, at a code: each closed unit switch adds its channel to
-    the gate and shares its unit's poly between gate and out, so
+    """C_g, C_o or C_f at a code. Each closed unit switch puts its channel on the gate and takes
+    its drain off out, so we take the capacitance as linear in the closed units,
 
         C(code) = C(15) + (15 - code) (C(0) - C(15)) / 15.
+
+    The legs' poly does not scale with the code, which leaves the deck within 2 fF of this.
     """
     closed = _closed_units(code)
     c_code0 = _number("capacitance at code 0", c_code0)
