@@ -82,7 +82,8 @@ proc port_label {name layer x0 y0 x1 y1} {
 }
 
 # Geometry, in um from the lower left corner: C_in on the west edge, C6 along the south,
-# M1, M2 and the PMOS row stacked in the middle, the resistors east, the vdd_lna bus north
+# M1, M2 and the PMOS row stacked in the middle, the resistors east, the vdd_lna bus north,
+# the R_F bank and its switches south of R_F, east of C6's upper row
 
 set width 177.0
 set height 108.0
@@ -99,8 +100,16 @@ set xp 106.31
 set yp 87.0
 set xrf 166.0
 set yrf 67.0
+set lrf 7.9
 set xrl 151.7
 set yrl 87.0
+
+# R_F bank: lower left corners of the row of 0.69 um units and of the switch row (the
+# generators' cells reach 0.21 um past the point they are placed at)
+set xb 150.5
+set yb 39.5
+set xs 161.67
+set ys 52.5
 
 # out bars: via rows on the out stripes of M2 and of the PMOS row, relative to each ring
 set m2out0 4.0
@@ -134,8 +143,14 @@ for {set i 0} {$i < 2} {incr i} {
 place pmos $xp $yp sky130_fd_pr__pfet_01v8_lvt \
     w 5 l 0.35 nf 66 guard 1 viagl 100 viagr 100 viasrc -40 viadrn +40
 
-place rf $xrf $yrf sky130_fd_pr__res_high_po_5p73 l 5.5 nx 1 guard 1 viagl 100 viagr 100
+place rf $xrf $yrf sky130_fd_pr__res_high_po_5p73 l $lrf nx 1 guard 1 viagl 100 viagr 100
 place rl $xrl $yrl sky130_fd_pr__res_high_po_5p73 l 5.08 nx 3 guard 1 viagl 100 viagr 100
+
+# R_F bank: seventeen units of 0.69 um poly in one row, a dummy at each end; the switches as
+# seventeen fingers of W 2 um, a dummy at each end
+place rbank [expr {$xb + 0.21}] [expr {$yb + 0.21}] sky130_fd_pr__res_high_po_0p69 l 3.33 nx 17 guard 1 \
+    viagl 100 viagr 100
+place rsw [expr {$xs + 0.21}] [expr {$ys + 0.21}] sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 17 guard 1 viagb 100
 
 set n 0
 foreach unit $cin_units {
@@ -340,11 +355,131 @@ for {set x [expr {$xp + 1.0}]} {$x < $xpe - 2.0} {set x [expr {$x + 4.0}]} {
 
 # Resistors
 
-# R_F: top contact on the gate bar, bottom contact to fb on the east edge
-via1 [expr {$xrf + 1.0}] [expr {$ym1 + 5.93}] [expr {$xrf + 5.86}] [expr {$ym1 + 6.19}]
+# R_F base: top contact down to the gate bar on metal2, bottom contact to fb on the east edge
+set yrft [expr {$yrf + 2.85 + $lrf}]
+via1 [expr {$xrf + 1.0}] $yrft [expr {$xrf + 5.86}] [expr {$yrft + 1.6}]
+rect m2 [expr {$xrf + 0.97}] [expr {min($ym1 + 5.90, $yrft - 0.03)}] \
+    [expr {$xrf + 5.89}] [expr {max($ym1 + 6.22, $yrft + 1.63)}]
 via1 [expr {$xrf + 1.0}] [expr {$yrf + 0.95}] [expr {$xrf + 5.86}] [expr {$yrf + 2.35}]
 rect m2 [expr {$xrf + 0.9}] [expr {$yrf + 0.92}] $width [expr {$yrf + 2.38}]
 port_label fb m2 [expr {$width - 1.0}] [expr {$yrf + 0.92}] $width [expr {$yrf + 2.38}]
+
+# R_F bank. Unit i of the row has its centre at runit i; its heads' metal1 spans y
+# yb+0.805..2.91 (bottom) and yb+6.13..8.235 (top). fb is on the bottom heads of each leg's
+# first unit; leg k's units follow to the east, joined head to head on metal1, and its end
+# climbs on metal2 to the switch row. Units 0 and 16 are dummies with both heads on vss.
+proc runit {i} { return [expr {$::xb + 1.12 + 1.17 * $i}] }
+set rbot0 [expr {$yb + 0.805}]
+set rbot1 [expr {$yb + 2.91}]
+set rtop0 [expr {$yb + 6.13}]
+set rtop1 [expr {$yb + 8.235}]
+
+# order: 1..8 RB0A..RB0H, 9..12 RB1A..RB1D, 13..14 RB2A..RB2B, 15 RB3A; the inner nets are
+# labelled so that the extracted netlist names them
+foreach {i j name} {1 2 leg0_1 3 4 leg0_3 5 6 leg0_5 7 8 leg0_7 9 10 leg1_1 11 12 leg1_3 13 14 leg2_1} {
+    net_label $name m1 [expr {[runit $i] - 0.295}] $rtop0 [expr {[runit $j] + 0.295}] $rtop1
+}
+foreach {i j name} {2 3 leg0_2 4 5 leg0_4 6 7 leg0_6 10 11 leg1_2} {
+    net_label $name m1 [expr {[runit $i] - 0.295}] $rbot0 [expr {[runit $j] + 0.295}] $rbot1
+}
+
+# dummies: both heads to the ring's sides, which are on vss
+foreach {x0 x1} [list [expr {$xb + 0.2}] [expr {[runit 0] + 0.295}] \
+                     [expr {[runit 16] - 0.295}] [expr {$xb + 20.76}]] {
+    rect m1 $x0 $rbot0 $x1 $rbot1
+    rect m1 $x0 $rtop0 $x1 $rtop1
+}
+
+# fb along the bottom heads of units 1, 9, 13 and 15, fed down the east side from R_F
+foreach i {1 9 13 15} {
+    via1 [expr {[runit $i] - 0.13}] [expr {$yb + 0.95}] [expr {[runit $i] + 0.13}] [expr {$yb + 1.35}]
+}
+rect m2 [expr {[runit 1] - 0.16}] [expr {$yb + 0.92}] 173.2 [expr {$yb + 1.38}]
+rect m2 172.6 [expr {$yb + 0.92}] 173.2 [expr {$yrf + 2.38}]
+
+# switch row: stripe k and finger k centres; fingers 1 and 17 are dummies, 2 is MS0, 3 and 4
+# MS1, 5 to 8 MS2, 9 to 16 MS3. Stripe 1 is leg0, 3 leg1, 5 and 7 leg2, 9 to 15 leg3; the
+# even stripes are sources on the gate. Diffusion spans ys+0.995..2.995.
+proc sstripe {k} { return [expr {$::xs + 0.78 + 0.48 * $k}] }
+proc sfinger {k} { return [expr {$::xs + 0.54 + 0.48 * $k}] }
+
+# drains on metal2 low across the row, each leg on its own segment; stripe 0 joins leg0, so
+# the dummy finger 1 has its drain and source on leg0
+set yd0 [expr {$ys + 1.1}]
+set yd1 [expr {$ys + 1.6}]
+foreach k {0 1 3 5 7 9 11 13 15} {
+    stripe_via [sstripe $k] $yd0 $yd1
+}
+foreach {k0 k1} {0 1 3 3 5 7 9 15} {
+    rect m2 [expr {[sstripe $k0] - 0.16}] [expr {$yd0 - 0.03}] [expr {[sstripe $k1] + 0.16}] [expr {$yd1 + 0.03}]
+}
+
+# sources high across the row, stripe 17 with them, so the dummy finger 17 sits on the gate
+set ys0 [expr {$ys + 2.4}]
+set ys1 [expr {$ys + 2.9}]
+for {set k 2} {$k <= 17} {incr k 2} {
+    stripe_via [sstripe $k] $ys0 $ys1
+}
+stripe_via [sstripe 17] $ys0 $ys1
+rect m2 [expr {[sstripe 2] - 0.16}] [expr {$ys0 - 0.03}] [expr {[sstripe 17] + 0.16}] [expr {$ys1 + 0.03}]
+
+# sources up to the gate bar on a metal2 riser, past the vss bus on metal3
+rect m2 163.3 [expr {$ys0 - 0.03}] 164.0 [expr {$ym1 + 0.67}]
+
+# leg ends to their drain segments: leg0, leg1 and leg2 from the bottom heads of units 8, 12
+# and 14, leg3 from the top head of unit 15; metal2 jogs between the two rows
+foreach i {8 12 14} {
+    via1 [expr {[runit $i] - 0.13}] [expr {$yb + 2.25}] [expr {[runit $i] + 0.13}] [expr {$yb + 2.75}]
+}
+via1 [expr {[runit 15] - 0.13}] [expr {$yb + 7.6}] [expr {[runit 15] + 0.13}] [expr {$yb + 8.1}]
+proc leg_path {xu y0 yj xd y1} {
+    rect m2 [expr {$xu - 0.15}] $y0 [expr {$xu + 0.15}] [expr {$yj + 0.15}]
+    rect m2 [expr {min($xu, $xd) - 0.15}] [expr {$yj - 0.15}] [expr {max($xu, $xd) + 0.15}] [expr {$yj + 0.15}]
+    rect m2 [expr {$xd - 0.15}] [expr {$yj - 0.15}] [expr {$xd + 0.15}] $y1
+}
+set ylow [expr {$yb + 2.22}]
+leg_path [runit 8] $ylow 51.0 [sstripe 1] $yd0
+leg_path [runit 12] $ylow 49.6 [sstripe 3] $yd0
+leg_path [runit 14] $ylow 50.3 [sstripe 7] $yd0
+rect m2 [expr {[runit 15] - 0.15}] [expr {$yb + 7.57}] [expr {[runit 15] + 0.15}] $yd0
+
+# gates: each switch's fingers joined by a poly strip along the top pads, and a metal1 strap
+set ypad0 [expr {$ys + 1.995 + 1.11}]
+set ypad1 [expr {$ys + 1.995 + 1.44}]
+foreach {k0 k1} {3 4 5 8 9 16} {
+    rect poly [expr {[sfinger $k0] - 0.075}] $ypad0 [expr {[sfinger $k1] + 0.165}] $ypad1
+}
+foreach {k0 k1} {6 8 10 16} {
+    rect m1 [expr {[sfinger $k0] - 0.145}] [expr {$ypad0 + 0.05}] [expr {[sfinger $k1] + 0.145}] [expr {$ypad1 - 0.05}]
+}
+
+# t_n lines on metal1 north of the row, the westmost switch on the highest; metal2 over the
+# outer ring to the east edge
+foreach {k y name} {2 58.75 t_n0 4 58.15 t_n1 6 57.55 t_n2 10 56.95 t_n3} {
+    set xc [sfinger $k]
+    rect m1 [expr {$xc - 0.145}] [expr {$ypad0 + 0.05}] [expr {$xc + 0.145}] [expr {$y + 0.15}]
+    rect m1 [expr {$xc - 0.145}] [expr {$y - 0.15}] 174.4 [expr {$y + 0.15}]
+    via1 174.05 [expr {$y - 0.13}] 174.31 [expr {$y + 0.13}]
+    rect m2 174.02 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
+    port_label $name m2 [expr {$width - 1.0}] [expr {$y - 0.16}] $width [expr {$y + 0.16}]
+}
+
+# dummy fingers' gates down to the ring, which is on vss
+foreach k {1 17} {
+    set xc [sfinger $k]
+    rect m1 [expr {$xc - 0.145}] [expr {$ys + 0.2}] [expr {$xc + 0.145}] [expr {$ys + 1.995 - 1.16}]
+}
+
+# the other fingers' bottom pads, unused since the poly strip joins each switch, grown to
+# metal1's least area
+for {set k 3} {$k <= 15} {incr k 2} {
+    set xc [sfinger $k]
+    rect m1 [expr {$xc - 0.145}] [expr {$ys + 0.48}] [expr {$xc + 0.145}] [expr {$ys + 0.835}]
+}
+
+# the switch row's ring and the bank's ring to the outer ring
+rect m1 [expr {$xs + 9.0}] [expr {$ys + 0.095}] [expr {$width - 0.5}] [expr {$ys + 0.325}]
+rect m1 [expr {$xb + 20.6}] [expr {$yb + 3.5}] [expr {$width - 0.5}] [expr {$yb + 5.5}]
 
 # R_L: bottom contacts on the out bar, top contacts up to the vdd_lna bus
 for {set i 0} {$i < 3} {incr i} {

@@ -102,3 +102,30 @@ def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"),
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+SWITCHES = """\
+* R_F bank switches, extracted by Magic: one row of unit fingers on shared stripes
+.subckt bank leg0 leg3 gate t_n0 t_n3 vss
+X0 gate t_n3 leg3 vss sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
+X1 leg3 t_n3 gate vss sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
+X2 gate t_n3 leg3 vss sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
+X3 leg0 t_n0 gate vss sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
+X4 leg0 vss leg0 vss sky130_fd_pr__nfet_01v8_lvt ad=0.62 pd=4.62 as=1.28 ps=9.28 w=2 l=0.15
+X5 gate vss gate vss sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33 as=5.9 ps=41.9 w=2 l=0.15
+.ends bank
+"""
+
+
+def test_switch_fingers_of_each_leg_join_and_dummies_stay(tmp_path):
+    result, target = run(tmp_path, SWITCHES)
+    assert result.returncode == 0, result.stderr
+    mos = devices(target)
+    by_gate = {(words[1], words[2], words[3]): parameters(words)["m"] for words in mos}
+    # fingers of one switch, drawn either way round, become one instance
+    assert by_gate[("gate", "t_n3", "leg3")] == "3"
+    assert by_gate[("gate", "t_n0", "leg0")] == "1"
+    # the end dummies, drain and source on one net, keep their own lines
+    assert by_gate[("leg0", "vss", "leg0")] == "1"
+    assert by_gate[("gate", "vss", "gate")] == "1"
+    assert len(mos) == 4

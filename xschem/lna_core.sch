@@ -271,6 +271,48 @@ C {devices/lab_pin.sym} 2880 400 0 0 {name=ls3g sig_type=std_logic lab=t_n3}
 C {devices/lab_pin.sym} 2920 430 0 1 {name=ls3s sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 2920 400 0 1 {name=ls3b sig_type=std_logic lab=vss}
 
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 0 0 {name=MSD0
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 170 0 1 {name=lsd0d sig_type=std_logic lab=leg0}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=lsd0g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=lsd0s sig_type=std_logic lab=leg0}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=lsd0b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 400 0 0 {name=MSD1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=lsd1d sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 3580 400 0 0 {name=lsd1g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 430 0 1 {name=lsd1s sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 3620 400 0 1 {name=lsd1b sig_type=std_logic lab=vss}
+T {dummy fingers at the ends of the switch row, for LVS: each is held off by its gate on vss,
+with its drain and source on the one net of the stripe it shares, leg0 at the west end and
+gate at the east end, so neither carries current; LVS drops only dummies with every pin on one
+net, and these keep their body on vss. The bank's dummy units have every pin on vss and are
+dropped} 3660 180 0 0 0.3 0.3 {}
+
 C {sky130_fd_pr/res_high_po_5p73.sym} 800 -300 0 0 {name=R2
 L=5.08
 model=res_high_po_5p73
