@@ -18,13 +18,15 @@ CODES = 16
 MAX_READINGS = 3
 
 # Target of the tester's ratio |V(rf_out)/V(rf_in)| at 2.4 GHz, the mean error of a reading
-# against that ratio, and the model's ratio per code at tt, from which the first step is taken.
-# The target sits midway between the slow corners' ratio at code 0 and ff_cold's at code 15;
-# the error is the mean of the five corners' readings at the reset code, and the step the
-# model bench's at tt (design failure note 'Trim target out of reach at ff_hot').
-TARGET_DB = 14.1
-MEAN_READING_ERROR_DB = -0.2
-FIRST_STEP_DB_PER_CODE = 0.13
+# against that ratio, and the model's step a code at tt, from which the first step is taken.
+# The target sits midway between the highest ratio at code 0 (ss_cold, 14.645 dB) and the
+# lowest at code 15 (ff_hot, 14.335 dB), from trim_ends at the five corners. The error is the
+# mean of testmode's gain_error_db at the reset code over the five corners (-0.185, -0.223,
+# -0.229, -0.191 and -0.155 dB), and the step the model bench's at tt. All three come from
+# signoff sim runs with the core extracted at commit 360052c.
+TARGET_DB = 14.49
+MEAN_READING_ERROR_DB = -0.197
+FIRST_STEP_DB_PER_CODE = 0.137
 
 
 class SearchError(ValueError):
@@ -154,6 +156,7 @@ def opened_loop(lines):
     return opened
 
 
+CTRL_SPICE = "build/spice/lna_ctrl.spice"
 CTRL_PATH = "xtop.xamp.xctrl"
 FLOP = re.compile(r"__df[a-z]*_\d+$")
 
