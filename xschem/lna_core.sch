@@ -72,73 +72,129 @@ C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 
-T {R_F bank: leg k is 2^(3-k) units in series and a switch of 2^k unit switches, closed by t_nk, so the code raises R_F and every leg's switch is the same fraction of it} 800 120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 200 0 0 {name=RB0A
-L=3.33
-model=res_high_po_0p69
+T {R_F bank: leg k is 2^k units in parallel and a switch of 2^k unit switches, closed by t_nk, so the code raises R_F, every leg's switch is the same fraction of it, and every unit has the same RC at 2.4 GHz} 800 120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 200 0 0 {name=RB0A
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=lr00p sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 800 230 0 0 {name=lr00m sig_type=std_logic lab=leg0_1}
+C {devices/lab_pin.sym} 800 230 0 0 {name=lr00m sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 780 200 0 0 {name=lr00b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=RB0B
-L=3.33
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 200 0 0 {name=RB1A
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 270 0 0 {name=lr01p sig_type=std_logic lab=leg0_1}
-C {devices/lab_pin.sym} 800 330 0 0 {name=lr01m sig_type=std_logic lab=leg0_2}
-C {devices/lab_pin.sym} 780 300 0 0 {name=lr01b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 400 0 0 {name=RB0C
-L=3.33
-model=res_high_po_0p69
+C {devices/lab_pin.sym} 1500 170 0 0 {name=lr10p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=lr10m sig_type=std_logic lab=leg1}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=lr10b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 300 0 0 {name=RB1B
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 370 0 0 {name=lr02p sig_type=std_logic lab=leg0_2}
-C {devices/lab_pin.sym} 800 430 0 0 {name=lr02m sig_type=std_logic lab=leg0_3}
-C {devices/lab_pin.sym} 780 400 0 0 {name=lr02b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 500 0 0 {name=RB0D
-L=3.33
-model=res_high_po_0p69
+C {devices/lab_pin.sym} 1500 270 0 0 {name=lr11p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1500 330 0 0 {name=lr11m sig_type=std_logic lab=leg1}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=lr11b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 200 0 0 {name=RB2A
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 470 0 0 {name=lr03p sig_type=std_logic lab=leg0_3}
-C {devices/lab_pin.sym} 800 530 0 0 {name=lr03m sig_type=std_logic lab=leg0_4}
-C {devices/lab_pin.sym} 780 500 0 0 {name=lr03b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 600 0 0 {name=RB0E
-L=3.33
-model=res_high_po_0p69
+C {devices/lab_pin.sym} 2200 170 0 0 {name=lr20p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2200 230 0 0 {name=lr20m sig_type=std_logic lab=leg2}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=lr20b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 300 0 0 {name=RB2B
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 570 0 0 {name=lr04p sig_type=std_logic lab=leg0_4}
-C {devices/lab_pin.sym} 800 630 0 0 {name=lr04m sig_type=std_logic lab=leg0_5}
-C {devices/lab_pin.sym} 780 600 0 0 {name=lr04b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 700 0 0 {name=RB0F
-L=3.33
-model=res_high_po_0p69
+C {devices/lab_pin.sym} 2200 270 0 0 {name=lr21p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2200 330 0 0 {name=lr21m sig_type=std_logic lab=leg2}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=lr21b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 400 0 0 {name=RB2C
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 670 0 0 {name=lr05p sig_type=std_logic lab=leg0_5}
-C {devices/lab_pin.sym} 800 730 0 0 {name=lr05m sig_type=std_logic lab=leg0_6}
-C {devices/lab_pin.sym} 780 700 0 0 {name=lr05b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 800 0 0 {name=RB0G
-L=3.33
-model=res_high_po_0p69
+C {devices/lab_pin.sym} 2200 370 0 0 {name=lr22p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2200 430 0 0 {name=lr22m sig_type=std_logic lab=leg2}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=lr22b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 500 0 0 {name=RB2D
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 770 0 0 {name=lr06p sig_type=std_logic lab=leg0_6}
-C {devices/lab_pin.sym} 800 830 0 0 {name=lr06m sig_type=std_logic lab=leg0_7}
-C {devices/lab_pin.sym} 780 800 0 0 {name=lr06b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=RB0H
-L=3.33
-model=res_high_po_0p69
+C {devices/lab_pin.sym} 2200 470 0 0 {name=lr23p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2200 530 0 0 {name=lr23m sig_type=std_logic lab=leg2}
+C {devices/lab_pin.sym} 2180 500 0 0 {name=lr23b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 200 0 0 {name=RB3A
+L=15.9
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 870 0 0 {name=lr07p sig_type=std_logic lab=leg0_7}
-C {devices/lab_pin.sym} 800 930 0 0 {name=lr07m sig_type=std_logic lab=leg0}
-C {devices/lab_pin.sym} 780 900 0 0 {name=lr07b sig_type=std_logic lab=vss}
-T {unit 2.1 kohm of 0.69 um poly, about 0.5 fF of body a unit that Magic does not extract; narrow so the bank adds little capacitance to the loop, 0.69 rather than 0.35 um for matching; units in series so every leg tracks the others} 830 190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1100 0 0 {name=MS0
+C {devices/lab_pin.sym} 2900 170 0 0 {name=lr30p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2900 230 0 0 {name=lr30m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 2880 200 0 0 {name=lr30b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 300 0 0 {name=RB3B
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 270 0 0 {name=lr31p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2900 330 0 0 {name=lr31m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=lr31b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 400 0 0 {name=RB3C
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 370 0 0 {name=lr32p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2900 430 0 0 {name=lr32m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 2880 400 0 0 {name=lr32b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 500 0 0 {name=RB3D
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 470 0 0 {name=lr33p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2900 530 0 0 {name=lr33m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 2880 500 0 0 {name=lr33b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3050 200 0 0 {name=RB3E
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3050 170 0 0 {name=lr34p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 3050 230 0 0 {name=lr34m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 3030 200 0 0 {name=lr34b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3050 300 0 0 {name=RB3F
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3050 270 0 0 {name=lr35p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 3050 330 0 0 {name=lr35m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 3030 300 0 0 {name=lr35b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3050 400 0 0 {name=RB3G
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3050 370 0 0 {name=lr36p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 3050 430 0 0 {name=lr36m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 3030 400 0 0 {name=lr36b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3050 500 0 0 {name=RB3H
+L=15.9
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3050 470 0 0 {name=lr37p sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 3050 530 0 0 {name=lr37m sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 3030 500 0 0 {name=lr37b sig_type=std_logic lab=vss}
+T {unit 16.8 kohm of 0.35 um poly, 0.6 fF of body: identical units in parallel keep the legs binary at 2.4 GHz as well as at DC, where units in series put the smallest leg's capacitance on its whole length; 0.35 um for the least capacitance per ohm} 830 190 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MS0
 W=2
 L=0.15
 nf=1
@@ -152,45 +208,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1070 0 1 {name=ls0d sig_type=std_logic lab=leg0}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=ls0g sig_type=std_logic lab=t_n0}
-C {devices/lab_pin.sym} 820 1130 0 1 {name=ls0s sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 820 1100 0 1 {name=ls0b sig_type=std_logic lab=vss}
-T {unit switch W 2 um, low V_T: at ss with its source at V_GS1 an nfet_01v8 stays off; copies of one unit keep every switch in one width bin, and on it is 5 % of its leg at tt and 11 % at ss, 85 C; at the gate end, where the swing is smallest} 860 1090 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 820 870 0 1 {name=ls0d sig_type=std_logic lab=leg0}
+C {devices/lab_pin.sym} 780 900 0 0 {name=ls0g sig_type=std_logic lab=t_n0}
+C {devices/lab_pin.sym} 820 930 0 1 {name=ls0s sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 820 900 0 1 {name=ls0b sig_type=std_logic lab=vss}
+T {unit switch W 2 um, low V_T: at ss with its source at V_GS1 an nfet_01v8 stays off; copies of one unit keep every switch in one width bin, and on it is 5 % of its leg at tt and 11 % at ss, 85 C; at the gate end, where the swing is smallest} 860 890 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 200 0 0 {name=RB1A
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=lr10p sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=lr10m sig_type=std_logic lab=leg1_1}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=lr10b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 300 0 0 {name=RB1B
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 270 0 0 {name=lr11p sig_type=std_logic lab=leg1_1}
-C {devices/lab_pin.sym} 1500 330 0 0 {name=lr11m sig_type=std_logic lab=leg1_2}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=lr11b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 400 0 0 {name=RB1C
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=lr12p sig_type=std_logic lab=leg1_2}
-C {devices/lab_pin.sym} 1500 430 0 0 {name=lr12m sig_type=std_logic lab=leg1_3}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=lr12b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 500 0 0 {name=RB1D
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 470 0 0 {name=lr13p sig_type=std_logic lab=leg1_3}
-C {devices/lab_pin.sym} 1500 530 0 0 {name=lr13m sig_type=std_logic lab=leg1}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=lr13b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 700 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=MS1
 W=2
 L=0.15
 nf=1
@@ -204,28 +228,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 670 0 1 {name=ls1d sig_type=std_logic lab=leg1}
-C {devices/lab_pin.sym} 1480 700 0 0 {name=ls1g sig_type=std_logic lab=t_n1}
-C {devices/lab_pin.sym} 1520 730 0 1 {name=ls1s sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1520 700 0 1 {name=ls1b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=ls1d sig_type=std_logic lab=leg1}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=ls1g sig_type=std_logic lab=t_n1}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=ls1s sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1520 900 0 1 {name=ls1b sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 2200 200 0 0 {name=RB2A
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2200 170 0 0 {name=lr20p sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 2200 230 0 0 {name=lr20m sig_type=std_logic lab=leg2_1}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=lr20b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2200 300 0 0 {name=RB2B
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2200 270 0 0 {name=lr21p sig_type=std_logic lab=leg2_1}
-C {devices/lab_pin.sym} 2200 330 0 0 {name=lr21m sig_type=std_logic lab=leg2}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=lr21b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 500 0 0 {name=MS2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 900 0 0 {name=MS2
 W=2
 L=0.15
 nf=1
@@ -239,20 +247,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 470 0 1 {name=ls2d sig_type=std_logic lab=leg2}
-C {devices/lab_pin.sym} 2180 500 0 0 {name=ls2g sig_type=std_logic lab=t_n2}
-C {devices/lab_pin.sym} 2220 530 0 1 {name=ls2s sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 2220 500 0 1 {name=ls2b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 870 0 1 {name=ls2d sig_type=std_logic lab=leg2}
+C {devices/lab_pin.sym} 2180 900 0 0 {name=ls2g sig_type=std_logic lab=t_n2}
+C {devices/lab_pin.sym} 2220 930 0 1 {name=ls2s sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2220 900 0 1 {name=ls2b sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 2900 200 0 0 {name=RB3A
-L=3.33
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2900 170 0 0 {name=lr30p sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 2900 230 0 0 {name=lr30m sig_type=std_logic lab=leg3}
-C {devices/lab_pin.sym} 2880 200 0 0 {name=lr30b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 400 0 0 {name=MS3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 900 0 0 {name=MS3
 W=2
 L=0.15
 nf=1
@@ -266,10 +266,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 370 0 1 {name=ls3d sig_type=std_logic lab=leg3}
-C {devices/lab_pin.sym} 2880 400 0 0 {name=ls3g sig_type=std_logic lab=t_n3}
-C {devices/lab_pin.sym} 2920 430 0 1 {name=ls3s sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 2920 400 0 1 {name=ls3b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 870 0 1 {name=ls3d sig_type=std_logic lab=leg3}
+C {devices/lab_pin.sym} 2880 900 0 0 {name=ls3g sig_type=std_logic lab=t_n3}
+C {devices/lab_pin.sym} 2920 930 0 1 {name=ls3s sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2920 900 0 1 {name=ls3b sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 0 0 {name=MSD0
 W=2
