@@ -7,8 +7,9 @@ time of the longest bench. The findings below were checked with single-device ru
 plan was fixed. A second reading of the plan and the specification added case S1. After the
 first circuit, runs of the landed benches found F1 to F4, and a reading of the plan for the
 fifth corner and the drawn core found D1 to D5. A reading of the plan for the bias trim
-found T1 to T4, and the trim's own runs found T5 and T6. Each row names the run or test that
-now covers the case.
+found T1 to T4, and the trim's own runs found T5 and T6. The bias trim was then replaced by a
+trim of R_F, whose plan was read the same way and gave U1 to U5. Each row names the run or
+test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -187,15 +188,17 @@ now covers the case.
        that each solution holds and stops where it differs. Nodesets on t alone, or on the
        flip-flops alone, did not hold the code (design failure notes on the nodesets).
      - the register pins in ``benches/reset_pins.spice`` and every bench's include of it;
-       the code check in every deck of the trim bench, at every corner; ``op_codes``.
+       the code check in every deck of the trim and trim_ends benches, at every corner;
+       ``op_reset_code``.
    * - T2
      - Read raw, the test-mode gain cannot land within 0.5 dB, because its error spreads
        0.7 dB over corners and mismatch; the tester cannot see the input network either.
      - Serious
-     - The target is on the tester's ratio at 2.4 GHz, the search subtracts the mean error
-       of its readings (-0.17 dB), and the step is 3.125 uA, about 0.01 dB of ratio.
+     - The target is on the tester's ratio at 2.4 GHz and the search subtracts the mean error
+       of its readings (-0.197 dB with the R_F trim). The step is now a step of R_F, about
+       0.14 dB of ratio (U1).
      - ``trim_error`` at every corner and ``trim_error_mismatch`` with ten samples at
-       ss_cold; the trim bench prints each run's reading error.
+       ff_cold (U4); the trim bench prints each run's reading error.
    * - T3
      - A trim that can only raise ibp cannot bring the slow corners down, and g_m is a weak
        lever on the gain.
@@ -205,9 +208,9 @@ now covers the case.
        PMOS source keeps its headroom at ss_cold; M4 legs were tried and lowered the gain.
        The lever is weaker than planned: ff_hot stays 1.59 dB under the target, so
        ``trim_error`` is pending with its three attempts.
-     - op rows at both end codes at every corner; ``trim_dac`` rows; ``trim_s11`` and
-       ``trim_nf`` at the trimmed code; design failure note 'Trim target out of reach at
-       ff_hot'.
+     - Superseded: the bias trim is gone, and the trim acts on R_F (U1 to U5, design
+       failure notes 'Trim target out of reach at ff_hot' and 'Bias trim replaced by a
+       trim of R_F').
    * - T4
      - The startup bench was at its time-out, and the register's kit cells add to every
        step of every whole-circuit transient.
@@ -222,10 +225,48 @@ now covers the case.
        op_pmos bound at code 15 at ss_cold (474.7 mV against 480 mV).
      - Serious
      - Fixed part 75 uA and steps of 3.125 uA: 480.4 mV there.
-     - ``op_pmos`` at both end codes at every corner.
+     - Superseded with the bias trim: lna_bias is back to its fixed sink, and R_F carries
+       no DC, so ``op_pmos`` at the reset code holds at every code.
    * - T6
      - At ss_hot the DC solve from nodesets on the flip-flops alone stepped gmin and lost the
        written code.
      - Serious
      - Nodesets on every node from the end of the write.
      - the trim bench's code check at ss_hot and in the mismatch samples.
+   * - U1
+     - With the reset code at mid-scale, ff_hot must rise about 1.5 dB in seven codes, which
+       needs steps over 0.25 dB of ratio at tt and ss_cold.
+     - Serious
+     - The reset code 0011 gives the untrimmed 384 ohm at tt, three codes down to 360 ohm and
+       twelve up to 520 ohm, about 0.14 dB a code. The range is used to its ends: ss_cold
+       trims to code 0 and ff_hot to code 15.
+     - ``trim_dac`` at every corner; ``trim_error`` at every corner.
+   * - U2
+     - An nfet_01v8 switch in the feedback path does not turn on at ss_cold, where its source
+       sits at V_GS1 and its gate at 1.62 V.
+     - Serious
+     - Low-V_T switches, each a multiple of one W 2 um unit scaled with its leg's
+       conductance, 5 % of the leg at tt and 11 % at ss, 85 C.
+     - ``trim_dac`` at ss_cold and ss_hot; every binding row at the reset code.
+   * - U3
+     - A leg's poly carries capacitance that the extraction does not add, and the step at
+       2.4 GHz can differ from the step at DC.
+     - Serious
+     - The legs are units of 0.35 um poly, and the kit's resistor model carries each unit's
+       body capacitance (about 0.6 fF), which the hand check counts. Units in series for the
+       small legs lost their binary weight at 2.4 GHz once extracted (0.74 LSB at ss_cold),
+       so leg k is now 2^k identical units in parallel.
+     - the hand check's node table; ``trim_step_error_rf`` at every corner.
+   * - U4
+     - The test-mode error spreads over about 1 dB with mismatch, so a part trims up to
+       0.65 dB away from the target, and a mismatch row at ss_cold could not see it.
+     - Serious
+     - ``trim_error_mismatch`` runs ten samples at ff_cold. The spread of the readings is the
+       detector's matching, which is the next work on the detector.
+     - ``trim_error_mismatch``; the testmode row's samples.
+   * - U5
+     - Legs switched in by t lower R_F as the code rises, so the search would run backwards.
+     - Serious
+     - Legs closed by t_n: R_F and the ratio rise with the code, and the bank is highest at
+       1111.
+     - ``trim_monotonic``, which fails on a falling step at 1 MHz or at 2.4 GHz.

@@ -89,7 +89,15 @@ class Bench:
         self.held = {}
 
     def deck(self, template, name, lines=(), control=()):
-        compose(template, self.folder, self.header, self.netlist, name=name, lines=lines, control=control)
+        path = compose(template, self.folder, self.header, self.netlist, name=name, lines=lines,
+                       control=control)
+        # rst_n held low through the whole deck: the register is simulated held in reset, as
+        # in the testmode bench, because its switching flip-flops cost most of each step
+        if list(lines) == IN_RESET:
+            text = path.read_text()
+            if CTRL_INCLUDE not in text:
+                raise BenchError(f"{path}: no '{CTRL_INCLUDE}' to hold in reset")
+            path.write_text(text.replace(CTRL_INCLUDE, HELD_INCLUDE))
         return run(name, self.folder)
 
     def held_deck(self, template, name, lines, code, names):
@@ -102,7 +110,7 @@ class Bench:
     def read(self, code):
         """G_t at `code`: the code written, then tone-on and tone-off readings at each tap. At the
         reset code rst_n stays low instead, which holds the code with no write."""
-        lines = [".param reset_released=0"] if code == RESET_CODE else self.hold(code)
+        lines = IN_RESET if code == RESET_CODE else self.hold(code)
         values = self.held_deck("benches/trim/reading.sp", f"reading_{code}", lines, code,
                                 ("a_on_v", "a_off_v", "b_on_v", "b_off_v"))
         return reading_gain_db(values)
@@ -157,6 +165,9 @@ def opened_loop(lines):
 
 
 CTRL_SPICE = "build/spice/lna_ctrl.spice"
+CTRL_INCLUDE = f".include {CTRL_SPICE}"
+HELD_INCLUDE = ".include build/spice/lna_ctrl_held.spice"
+IN_RESET = [".param reset_released=0"]
 CTRL_PATH = "xtop.xamp.xctrl"
 FLOP = re.compile(r"__df[a-z]*_\d+$")
 
@@ -247,10 +258,10 @@ def report(rows):
 def trimmed(bench):
     """The tester's search, then the binding rows at the code that it chose and at reset."""
     chosen, history = search(bench.read)
-    held = bench.hold(chosen) if chosen != RESET_CODE else [".param reset_released=0"]
+    held = bench.hold(chosen) if chosen != RESET_CODE else IN_RESET
     at_chosen = bench.small_signal("trimmed", held, chosen)
     matched = bench.match("trimmed_match", held, chosen)
-    reset = bench.small_signal("reset", [".param reset_released=0"], RESET_CODE)
+    reset = bench.small_signal("reset", IN_RESET, RESET_CODE)
     report([
         ("trim_code", chosen),
         ("trim_readings", len(history)),
