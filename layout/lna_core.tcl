@@ -83,7 +83,8 @@ proc port_label {name layer x0 y0 x1 y1} {
 
 # Geometry, in um from the lower left corner: C_in on the west edge, C6 along the south,
 # M1, M2 and the PMOS row stacked in the middle, the resistors east, the vdd_lna bus north,
-# the R_F bank and its switches south of R_F, east of C6's upper row
+# the R_F bank's unit row south of M1, east of C6's upper row, with its switches east of its
+# top end
 
 set width 177.0
 set height 108.0
@@ -104,10 +105,10 @@ set lrf 7.9
 set xrl 151.7
 set yrl 87.0
 
-# R_F bank: lower left corners of the row of 0.69 um units and of the switch row (the
+# R_F bank: lower left corners of the row of 0.35 um units and of the switch row (the
 # generators' cells reach 0.21 um past the point they are placed at)
-set xb 150.5
-set yb 39.5
+set xb 143.8
+set yb 34.8
 set xs 161.67
 set ys 52.5
 
@@ -146,9 +147,9 @@ place pmos $xp $yp sky130_fd_pr__pfet_01v8_lvt \
 place rf $xrf $yrf sky130_fd_pr__res_high_po_5p73 l $lrf nx 1 guard 1 viagl 100 viagr 100
 place rl $xrl $yrl sky130_fd_pr__res_high_po_5p73 l 5.08 nx 3 guard 1 viagl 100 viagr 100
 
-# R_F bank: seventeen units of 0.69 um poly in one row, a dummy at each end; the switches as
+# R_F bank: seventeen units of 0.35 um poly in one row, a dummy at each end; the switches as
 # seventeen fingers of W 2 um, a dummy at each end
-place rbank [expr {$xb + 0.21}] [expr {$yb + 0.21}] sky130_fd_pr__res_high_po_0p69 l 3.33 nx 17 guard 1 \
+place rbank [expr {$xb + 0.21}] [expr {$yb + 0.21}] sky130_fd_pr__res_high_po_0p35 l 15.9 nx 17 guard 1 \
     viagl 100 viagr 100
 place rsw [expr {$xs + 0.21}] [expr {$ys + 0.21}] sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 17 guard 1 viagb 100
 
@@ -364,44 +365,83 @@ via1 [expr {$xrf + 1.0}] [expr {$yrf + 0.95}] [expr {$xrf + 5.86}] [expr {$yrf +
 rect m2 [expr {$xrf + 0.9}] [expr {$yrf + 0.92}] $width [expr {$yrf + 2.38}]
 port_label fb m2 [expr {$width - 1.0}] [expr {$yrf + 0.92}] $width [expr {$yrf + 2.38}]
 
-# R_F bank. Unit i of the row has its centre at runit i; its heads' metal1 spans y
-# yb+0.805..2.91 (bottom) and yb+6.13..8.235 (top). fb is on the bottom heads of each leg's
-# first unit; leg k's units follow to the east, joined head to head on metal1, and its end
-# climbs on metal2 to the switch row. Units 0 and 16 are dummies with both heads on vss.
-proc runit {i} { return [expr {$::xb + 1.12 + 1.17 * $i}] }
-set rbot0 [expr {$yb + 0.805}]
-set rbot1 [expr {$yb + 2.91}]
-set rtop0 [expr {$yb + 6.13}]
-set rtop1 [expr {$yb + 8.235}]
-
-# order: 1..8 RB0A..RB0H, 9..12 RB1A..RB1D, 13..14 RB2A..RB2B, 15 RB3A; the inner nets are
-# labelled so that the extracted netlist names them
-foreach {i j name} {1 2 leg0_1 3 4 leg0_3 5 6 leg0_5 7 8 leg0_7 9 10 leg1_1 11 12 leg1_3 13 14 leg2_1} {
-    net_label $name m1 [expr {[runit $i] - 0.295}] $rtop0 [expr {[runit $j] + 0.295}] $rtop1
-}
-foreach {i j name} {2 3 leg0_2 4 5 leg0_4 6 7 leg0_6 10 11 leg1_2} {
-    net_label $name m1 [expr {[runit $i] - 0.295}] $rbot0 [expr {[runit $j] + 0.295}] $rbot1
-}
-
-# dummies: both heads to the ring's sides, which are on vss
-foreach {x0 x1} [list [expr {$xb + 0.2}] [expr {[runit 0] + 0.295}] \
-                     [expr {[runit 16] - 0.295}] [expr {$xb + 20.76}]] {
-    rect m1 $x0 $rbot0 $x1 $rbot1
-    rect m1 $x0 $rtop0 $x1 $rtop1
-}
-
-# fb along the bottom heads of units 1, 9, 13 and 15, fed down the east side from R_F
-foreach i {1 9 13 15} {
-    via1 [expr {[runit $i] - 0.13}] [expr {$yb + 0.95}] [expr {[runit $i] + 0.13}] [expr {$yb + 1.35}]
-}
-rect m2 [expr {[runit 1] - 0.16}] [expr {$yb + 0.92}] 173.2 [expr {$yb + 1.38}]
-rect m2 172.6 [expr {$yb + 0.92}] 173.2 [expr {$yrf + 2.38}]
-
 # switch row: stripe k and finger k centres; fingers 1 and 17 are dummies, 2 is MS0, 3 and 4
 # MS1, 5 to 8 MS2, 9 to 16 MS3. Stripe 1 is leg0, 3 leg1, 5 and 7 leg2, 9 to 15 leg3; the
 # even stripes are sources on the gate. Diffusion spans ys+0.995..2.995.
 proc sstripe {k} { return [expr {$::xs + 0.78 + 0.48 * $k}] }
 proc sfinger {k} { return [expr {$::xs + 0.54 + 0.48 * $k}] }
+
+# R_F bank. Unit i of the row has its centre at runit i; its heads' metal1 spans y
+# yb+0.805..2.91 (bottom, all on fb) and yb+18.70..20.805 (top, on the legs). The top heads
+# sit level with the switches' drains. Units 0 and 16 are dummies with both heads on vss.
+proc runit {i} { return [expr {$::xb + 0.95 + 0.83 * $i}] }
+set rbot0 [expr {$yb + 0.805}]
+set rbot1 [expr {$yb + 2.91}]
+set rtop0 [expr {$yb + 18.70}]
+set rtop1 [expr {$yb + 20.805}]
+
+# Leg of units 1 to 15: legs 1 to 3 in a common-centroid order about the middle of units 1
+# to 14, leg0 on unit 15, next to its switch. A fully interleaved order puts leg3 beside
+# every other unit, and that head-to-head coupling alone broke the 2.4 GHz steps, so the
+# units go in small groups and any two legs meet at most twice.
+set bank_order {3 3 1 2 2 3 3 3 3 2 2 1 3 3 0}
+proc unit_leg {i} { return [lindex $::bank_order [expr {$i - 1}]] }
+
+# An open leg's node couples into the closed legs beside it, and the current through that
+# coupling reaches the gate, so the legs stop being binary at 2.4 GHz. The top heads get a
+# grounded metal1 strip in every gap, the stubs above them a grounded metal2 strip, the leg
+# buses on metal3 have grounded strips between them, and the drops of leg1 and leg2 a grounded
+# metal4 strip.
+for {set i 0} {$i < 16} {incr i} {
+    set xm [expr {([runit $i] + [runit [expr {$i + 1}]]) / 2}]
+    rect m1 [expr {$xm - 0.07}] [expr {$yb + 18.6}] [expr {$xm + 0.07}] [expr {$yb + 21.25}]
+}
+rect m1 [expr {$xb + 0.1}] [expr {$yb + 20.95}] [expr {$xb + 15.08}] [expr {$yb + 21.25}]
+for {set i 0} {$i < 16} {incr i} {
+    set xm [expr {([runit $i] + [runit [expr {$i + 1}]]) / 2}]
+    via1 [expr {$xm - 0.13}] [expr {$yb + 20.97}] [expr {$xm + 0.13}] [expr {$yb + 21.23}]
+    rect m2 [expr {$xm - 0.07}] [expr {$yb + 20.94}] [expr {$xm + 0.07}] 61.4
+}
+
+# buses above the row, leg3 lowest so that its eight stubs are the shortest and cross no
+# other bus; each unit of legs 1 to 3 has a metal2 stub from its top head up to its bus,
+# and the grounded metal3 strips sit between the buses
+set leg_bus {0 61.0 59.1 57.2}
+set leg_drain [list 0 164.3 [sstripe 7] [sstripe 12]]
+for {set i 1} {$i <= 14} {incr i} {
+    set xc [runit $i]
+    set yc [lindex $leg_bus [unit_leg $i]]
+    via1 [expr {$xc - 0.13}] [expr {$yb + 20.45}] [expr {$xc + 0.13}] [expr {$yb + 20.71}]
+    rect m2 [expr {$xc - 0.1}] [expr {$yb + 20.42}] [expr {$xc + 0.1}] $yc
+    via2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
+}
+foreach leg {1 2 3} {
+    set first [expr {[lsearch $bank_order $leg] + 1}]
+    set yc [lindex $leg_bus $leg]
+    rect m3 [expr {[runit $first] - 0.2}] [expr {$yc - 0.15}] [expr {[lindex $leg_drain $leg] + 0.2}] [expr {$yc + 0.15}]
+}
+foreach y {58.15 60.05 61.95} {
+    rect m3 [expr {$xb + 0.05}] [expr {$y - 0.15}] [expr {[sstripe 12] + 0.6}] [expr {$y + 0.15}]
+    via2 [expr {$xb + 0.06}] [expr {$y - 0.14}] [expr {$xb + 0.34}] [expr {$y + 0.14}]
+}
+rect m2 [expr {$xb + 0.05}] [expr {$yb + 21.0}] [expr {$xb + 0.35}] 62.2
+via1 [expr {$xb + 0.07}] [expr {$yb + 21.0}] [expr {$xb + 0.33}] [expr {$yb + 21.26}]
+
+# dummies: both heads to the ring's sides, which are on vss
+foreach {x0 x1} [list [expr {$xb + 0.2}] [expr {[runit 0] + 0.125}] \
+                     [expr {[runit 16] - 0.125}] [expr {$xb + 15.0}]] {
+    rect m1 $x0 $rbot0 $x1 $rbot1
+    rect m1 $x0 $rtop0 $x1 $rtop1
+}
+
+# fb along the bottom heads, east below the switch row and up the east side to R_F
+set yfb [expr {$yb + 1.6}]
+for {set i 1} {$i <= 15} {incr i} {
+    via1 [expr {[runit $i] - 0.13}] [expr {$yfb - 0.13}] [expr {[runit $i] + 0.13}] [expr {$yfb + 0.13}]
+}
+rect m2 [expr {[runit 1] - 0.16}] [expr {$yfb - 0.16}] 173.2 [expr {$yfb + 0.16}]
+rect m2 172.6 [expr {$yfb - 0.16}] 173.2 [expr {$yrf + 2.38}]
+
 
 # drains on metal2 low across the row, each leg on its own segment; stripe 0 joins leg0, so
 # the dummy finger 1 has its drain and source on leg0
@@ -426,22 +466,30 @@ rect m2 [expr {[sstripe 2] - 0.16}] [expr {$ys0 - 0.03}] [expr {[sstripe 17] + 0
 # sources up to the gate bar on a metal2 riser, past the vss bus on metal3
 rect m2 163.3 [expr {$ys0 - 0.03}] 164.0 [expr {$ym1 + 0.67}]
 
-# leg ends to their drain segments: leg0, leg1 and leg2 from the bottom heads of units 8, 12
-# and 14, leg3 from the top head of unit 15; metal2 jogs between the two rows
-foreach i {8 12 14} {
-    via1 [expr {[runit $i] - 0.13}] [expr {$yb + 2.25}] [expr {[runit $i] + 0.13}] [expr {$yb + 2.75}]
+# legs 1 to 3 drop on metal4 from their buses over the source bar and the other buses into
+# their drain segments; leg1's segment is widened east to take its vias clear of stripe 3's
+rect m2 [expr {[sstripe 3] - 0.16}] [expr {$yd0 - 0.03}] 164.5 [expr {$yd1 + 0.03}]
+foreach leg {1 2 3} {
+    set xd [lindex $leg_drain $leg]
+    set yc [lindex $leg_bus $leg]
+    via2 [expr {$xd - 0.15}] [expr {$yd0 + 0.13}] [expr {$xd + 0.15}] [expr {$yd0 + 0.43}]
+    via3 [expr {$xd - 0.16}] [expr {$yd0 + 0.12}] [expr {$xd + 0.16}] [expr {$yd0 + 0.44}]
+    rect m3 [expr {$xd - 0.22}] [expr {$yd0 + 0.06}] [expr {$xd + 0.22}] [expr {$yd0 + 0.66}]
+    rect m4 [expr {$xd - 0.15}] [expr {$yd0 + 0.1}] [expr {$xd + 0.15}] [expr {$yc + 0.1}]
+    via3 [expr {$xd - 0.16}] [expr {$yc - 0.16}] [expr {$xd + 0.16}] [expr {$yc + 0.16}]
+    net_label leg$leg m3 [expr {$xd - 0.2}] [expr {$yc - 0.2}] [expr {$xd + 0.2}] [expr {$yc + 0.2}]
 }
-via1 [expr {[runit 15] - 0.13}] [expr {$yb + 7.6}] [expr {[runit 15] + 0.13}] [expr {$yb + 8.1}]
-proc leg_path {xu y0 yj xd y1} {
-    rect m2 [expr {$xu - 0.15}] $y0 [expr {$xu + 0.15}] [expr {$yj + 0.15}]
-    rect m2 [expr {min($xu, $xd) - 0.15}] [expr {$yj - 0.15}] [expr {max($xu, $xd) + 0.15}] [expr {$yj + 0.15}]
-    rect m2 [expr {$xd - 0.15}] [expr {$yj - 0.15}] [expr {$xd + 0.15}] $y1
-}
-set ylow [expr {$yb + 2.22}]
-leg_path [runit 8] $ylow 51.0 [sstripe 1] $yd0
-leg_path [runit 12] $ylow 49.6 [sstripe 3] $yd0
-leg_path [runit 14] $ylow 50.3 [sstripe 7] $yd0
-rect m2 [expr {[runit 15] - 0.15}] [expr {$yb + 7.57}] [expr {[runit 15] + 0.15}] $yd0
+
+# the metal4 shield, tied to the top metal3 shield
+rect m4 164.9 [expr {$yd0 + 0.05}] 165.2 62.6
+rect m3 164.83 61.8 165.27 62.6
+via3 164.89 62.22 165.21 62.54
+
+# leg0 straight east from unit 15's top head into its segment
+set y0 [expr {($yd0 + $yd1) / 2}]
+via1 [expr {[runit 15] - 0.13}] [expr {$y0 - 0.13}] [expr {[runit 15] + 0.13}] [expr {$y0 + 0.13}]
+rect m2 [expr {[runit 15] - 0.16}] [expr {$y0 - 0.16}] [sstripe 0] [expr {$y0 + 0.16}]
+net_label leg0 m2 160.0 [expr {$y0 - 0.16}] 160.5 [expr {$y0 + 0.16}]
 
 # gates: each switch's fingers joined by a poly strip along the top pads, and a metal1 strap
 set ypad0 [expr {$ys + 1.995 + 1.11}]
@@ -479,7 +527,7 @@ for {set k 3} {$k <= 15} {incr k 2} {
 
 # the switch row's ring and the bank's ring to the outer ring
 rect m1 [expr {$xs + 9.0}] [expr {$ys + 0.095}] [expr {$width - 0.5}] [expr {$ys + 0.325}]
-rect m1 [expr {$xb + 20.6}] [expr {$yb + 3.5}] [expr {$width - 0.5}] [expr {$yb + 5.5}]
+rect m1 [expr {$xb + 14.9}] 45.0 [expr {$width - 0.5}] 46.0
 
 # R_L: bottom contacts on the out bar, top contacts up to the vdd_lna bus
 for {set i 0} {$i < 3} {incr i} {
