@@ -19,14 +19,14 @@ MAX_READINGS = 3
 
 # Target of the tester's ratio |V(rf_out)/V(rf_in)| at 2.4 GHz, the mean error of a reading
 # against that ratio, and the model's step a code at tt, from which the first step is taken.
-# The target sits midway between the highest ratio at code 0 (ss_cold, 14.645 dB) and the
-# lowest at code 15 (ff_hot, 14.335 dB), from trim_ends at the five corners. The error is the
-# mean of testmode's gain_error_db at the reset code over the five corners (-0.185, -0.223,
-# -0.229, -0.191 and -0.155 dB), and the step the model bench's at tt. All three come from
-# signoff sim runs with the core extracted at commit 360052c.
-TARGET_DB = 14.49
-MEAN_READING_ERROR_DB = -0.197
-FIRST_STEP_DB_PER_CODE = 0.137
+# The target sits midway between the highest ratio at code 0 (ss_cold, 14.691 dB) and the
+# lowest at code 15 (ff_hot, 14.230 dB), from the trim and trim_ends benches at the five
+# corners. The error is the mean of testmode's gain_error_db at the reset code over the five
+# corners (-0.183, -0.221, -0.230, -0.191 and -0.154 dB), and the step the model bench's at
+# tt. All three come from signoff sim runs with the core extracted at commit 0ae0fdb.
+TARGET_DB = 14.46
+MEAN_READING_ERROR_DB = -0.196
+FIRST_STEP_DB_PER_CODE = 0.126
 
 
 class SearchError(ValueError):

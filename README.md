@@ -9,25 +9,27 @@ from the 1.8 V supply it shares with the CPU, a source follower drives the 300 f
 input, and a square-law detector lets a production tester read the gain as two DC voltages.
 
 ```
- vdd ──┬──────────────────────┬─────────────────────────────────┬──────────────┐
-       │                      │                                 │              │
- ┌─────┴────────┐ vdd_lna ┌───┴──────┐ vcas vbb vbn vdn ibp     │         ┌────┴─────┐◄── tm_en, tm_sel
- │ lna_isolator ├────┬───►│ lna_bias ├─────────────────►  blocks│         │ lna_ctrl │◄── clk, rst_n,
- └──────────────┘    │    └──┬───────┘ vbt ┌──────────┐ ibp     │         └──┬────┬──┘    trim_we, trim_d
-                     │       └────────────►│ lna_trim │◄── t, t_n ───────────┘    │
-                     │                     └──────────┘                          │ det_en, sel_a(_n), sel_b(_n)
- rf_in ─┬─ L 3 nH ─ in ┌──────────┐ out ┌────────────┐                            │
-        │   (Q 10)     │ lna_core ├────►│ lna_buffer ├──┬── rf_out ──► mixer (300 fF)
-     350 fF            └──────────┘     └────────────┘  │                         │
-        │                                               │                         │
-        └──────────────► a ┌──────────────┐ b ◄─────────┘                         │
-                           │ lna_detector ├──► det_out (DC) ◄─────────────────────┘
+ vdd ──┬──────────────────────┬────────────────────────────────────────────┐
+       │                      │                                            │
+ ┌─────┴────────┐ vdd_lna ┌───┴──────┐ vcas vbb vbn vdn ibp           ┌────┴─────┐◄── tm_en, tm_sel
+ │ lna_isolator ├────┬───►│ lna_bias ├───────► the blocks             │ lna_ctrl │◄── clk, rst_n,
+ └──────────────┘    │    └──────────┘                                └──┬────┬──┘    trim_we, trim_d
+                     │     t_n[3:0] to the R_F bank                      │    │
+                     │     ┌─────────────────────────────────────────────┘    │     det_en, sel_a(_n), sel_b(_n)
+                     ▼     ▼                                                  │
+ rf_in ─┬─ L 3 nH ─ in ┌──────────┐ out ┌────────────┐                        │
+        │   (Q 10)     │ lna_core ├────►│ lna_buffer ├──┬── rf_out ──► mixer  │
+     350 fF            └──────────┘     └────────────┘  │              300 fF │
+        │                                               │                     │
+        └──────────────► a ┌──────────────┐ b ◄─────────┘                     │
+                           │ lna_detector ├──► det_out (DC) ◄─────────────────┘
                            └──────────────┘
 ```
 
-A tester reads the gain through the detector and trims the core current to bring the
-ratio |V(rf_out)/V(rf_in)| at 2.4 GHz toward 14.2 dB. The code goes through a 4-bit register
-in lna_ctrl into lna_trim, a current DAC beside lna_bias's fixed ibp sink.
+A tester reads the gain through the detector and trims the feedback resistor R_F to bring
+the ratio |V(rf_out)/V(rf_in)| at 2.4 GHz to 14.46 dB. The code goes through a 4-bit register
+in lna_ctrl to a bank of switched legs beside R_F inside lna_core, and raises R_F from 360 to
+520 ohm at tt; the register resets to code 3, which gives the untrimmed 384 ohm.
 
 ## Results
 
@@ -114,14 +116,13 @@ transistors.
 
 | cell | ports | what it is |
 |---|---|---|
-| lna_top | rf_in, rf_out, det_out, tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, vdd, vss | pad model (350 fF), series inductor model (3.0 nH, Q of 10 at 2.4 GHz) and the seven cells below; `lna_amp` under it keeps out and fb apart for the stability bench |
-| lna_core | in, out, fb, vcas, ibp, vdd_lna, vss | drawn: 9 pF DC block, low-V_T M1 of 600 um, cascode M2 of 300 um, R_F 384 ohm, R_L 120 ohm, a 3 mA PMOS source mirrored from ibp |
+| lna_top | rf_in, rf_out, det_out, tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, vdd, vss | pad model (350 fF), series inductor model (3.0 nH, Q of 10 at 2.4 GHz) and the six cells below; `lna_amp` under it keeps out and fb apart for the stability bench |
+| lna_core | in, out, fb, vcas, ibp, vdd_lna, vss, t_n0 to t_n3 | drawn: 9 pF DC block, low-V_T M1 of 600 um, cascode M2 of 300 um, R_L 120 ohm, a 3 mA PMOS source mirrored from ibp, and R_F as a 520 ohm base in parallel with four legs of 1, 2, 4 and 8 units of 16.8 kohm, each closed by its t_n through a low-V_T switch: 360 to 520 ohm, 384 ohm at the reset code |
 | lna_isolator | vdd, vdd_lna, vss | drawn: native follower (2 mm, L 0.6 um) with its gate filtered by 220 kohm and 11 pF, 20 pF on vdd_lna |
-| lna_bias | vdd, vss, vcas, vbb, vbn, vdn, ibp, vbt | drawn: constant-gm reference with start-up; cascode and buffer gate biases from replicas, mirror gates for the sinks, the fixed 75 uA of the ibp sink, and its gate line vbt for the trim |
-| lna_trim | ibp, vbt, t0 to t3, t_n0 to t_n3, vdd, vss | current DAC: fifteen 3.125 uA units mirrored from vbt (1, 2, 4 and 8 for the four bits), each switched at its source, with half-size charge dummies on t_n |
+| lna_bias | vdd, vss, vcas, vbb, vbn, vdn, ibp | drawn: constant-gm reference with start-up; cascode and buffer gate biases from replicas, mirror gates for the sinks, and the 100 uA ibp sink |
 | lna_buffer | in, out, vbb, vbn, vdd_lna, vss | AC-coupled source follower (1.9 pF, 280 um, 3.4 mA) with its body on its source in an isolated p-well |
 | lna_detector | a, b, det_out, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdn, vdd, vss | matched coupling capacitor on each tap, mux, squarer with a matched dummy, PMOS follower to det_out |
-| lna_ctrl | tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, det_en, sel_a, sel_a_n, sel_b, sel_b_n, t0 to t3, t_n0 to t_n3, vdd, vss | test-mode decode and the trim register in `rtl/lna_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the OpenROAD flow: with tm_en low both switches are open and the detector is off; the register loads trim_d on a rising clk while trim_we is high, and rst_n low sets code 8 at once |
+| lna_ctrl | tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, det_en, sel_a, sel_a_n, sel_b, sel_b_n, t0 to t3, t_n0 to t_n3, vdd, vss | test-mode decode and the trim register in `rtl/lna_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the OpenROAD flow: with tm_en low both switches are open and the detector is off; the register loads trim_d on a rising clk while trim_we is high, and rst_n low sets code 3 at once; t is the code and t_n, its complement, drives the bank's switches |
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size written beside
 the device. `spice/` holds the levels above them. The drawn blocks are Magic Tcl scripts in
