@@ -177,3 +177,76 @@ Magic also reports 419 fF between in and the gate, from metal over C_in's own pl
 parallel with the 9.1 pF capacitor, which changes nothing at these frequencies. With the
 core extracted the ac and sp benches read 15.6 dB and -16.4 dB at tt (worst 13.2 dB at ff_hot
 and -12.6 dB at ss_hot) against 15.5 dB and -15.2 dB on the schematic with its wire loads.
+
+The R_F bank
+------------
+
+R_F is a 520 ohm base (R1, 5.73 um poly, 7.9 um long) in parallel with four legs. Leg k is
+2^k units of 16.8 kohm (0.35 um poly, 15.9 um long) in parallel, in series with a switch of
+2^k low-V_T units of W 2 um, closed while t_nk is high. The conductance is then linear in
+the code, G = 1/520 + (15 - code) g_lsb with g_lsb = 1/(16.8 k + 0.9 k) at tt, where 0.9 k is
+the unit switch at tt. By hand that gives 360 ohm at code 0, 384 ohm at code 3 and 520 ohm at
+code 15. The trim_dac bench reads 360.1, 383.7 and 519.7 ohm at tt, extracted.
+
+The steps grow with the code, because each one is R(c) R(c+1) g_lsb: 7.6 ohm from code 0 to
+1 and 14.9 ohm from 14 to 15 against a mean of 10.7 ohm, a step error of 0.40 LSB by hand
+and 0.40 LSB in the bench (design failure note 'R_F bank steps grow with the code').
+
+Magic extracts no capacitance of a resistor's body, but the kit's resistor model carries it:
+each end of a res_high_po gets 0.106 fF/um² of w_eff (l + 2.08 um) / 2. The benches see it,
+schematic and extracted alike, and it is counted here by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Capacitance, by hand from the kit's model and a .op at tt
+     - Where it sits
+   * - R1 body (w_eff 5.73 um, l 7.9 um)
+     - 6.1 fF
+     - half on the gate, half on fb
+   * - Unit body (w_eff 0.326 um, l 15.9 um)
+     - 0.62 fF a unit, 9.3 fF for fifteen
+     - half on fb, half on the unit's leg net
+   * - Switch gate, on (0.91 fF/um of W at V_GS 1.1 V)
+     - 21.8 fF at the reset code (24 um on), 27 fF at code 0
+     - to t_n, which its driver holds at AC ground, split between the leg net and the gate
+   * - Switch gate, off (overlap)
+     - 0.28 fF/um of W
+     - to t_n
+
+The extracted wiring (``signoff extract signoff/lna_core.toml lna_core`` at commit 0ae0fdb)
+adds, to each net's total against all other nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Budget
+     - Extracted wiring, total (to vss)
+   * - fb, less the 3.4 fF it had before the bank
+     - 20 fF on out and fb together
+     - 10.1 fF (fb 13.5 fF, of which 12.3 fF to vss); out unchanged at 86.5 fF
+   * - leg0, leg1, leg2, leg3
+     - 60 fF inside the feedback path
+     - 2.5, 10.2, 13.2 and 17.6 fF (1.8, 7.9, 9.8 and 12.0 fF to vss), 43 fF in all
+   * - gate
+     -
+     - 595.7 fF, 11 fF more than before the bank (6.3 fF of it to the legs)
+
+Inside the feedback path at the reset code, the leg nets carry the 43 fF of wiring, about
+11 fF of the on switches' gate, about 5 fF of switch junction and 4.7 fF of poly body, so
+about 64 fF against the plan's 60 fF. The wiring is mostly the grounded strips that keep the
+legs apart: without them an open leg coupled into the closed ones and the steps at 2.4 GHz
+spread to 0.89 LSB at ss_cold (design failure note on the bank's leg coupling). At 2.4 GHz
+each unit's own time constant is 16.8 kohm times about 3 fF, so the units stay resistors
+there, and trim_dac reads the steps at 2.4 GHz within 0.44 LSB at every corner.
+
+With mismatch the switches set the spread at ss_cold: there the gate sits 0.86 V over a
+source at V_GS1, so the low-V_T switch has little overdrive, and a unit of the largest leg
+is 15 % switch. Ten samples at ss_cold read the step error at 1 MHz from 0.37 to 0.49 LSB and
+at 2.4 GHz from 0.36 to 1.10 LSB, one sample's midscale step being 1.1 LSB too large at 2.4
+GHz (``signoff sim ... trim_dac --corner ss_cold --samples 10`` at commit 0ae0fdb). Every
+sample stays monotonic. The merged extraction gives each switch's fingers one mismatch draw,
+so this spread is pessimistic. The project's mismatch row for the steps is at tt at 1 MHz,
+and no row judges the 2.4 GHz steps with mismatch.
