@@ -141,6 +141,10 @@ The NF stretch row (3.5 dB) is missed at five of the thirteen corners, worst 4.0
 Trim DAC at the crossings
 -------------------------
 
+This section is the history of the bias trim's current DAC, lna_trim, which the trim of R_F
+has since replaced. The bench ``trim_dac`` now steps the R_F bank in lna_core, and it has
+not been run at the crossings.
+
 lna_trim joined later, and its shortest bench, ``trim_dac``, was run once at all thirteen
 corners (``signoff sim signoff/crossings/crossings.toml trim_dac`` at commit df030c0, the
 trim as a schematic with its estimated wire loads and lna_bias extracted). The DAC is

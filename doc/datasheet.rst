@@ -48,7 +48,7 @@ Pins
    * - rst_n
      - input
      - CMOS, 0 or vdd
-     - low resets the trim register to code 8 at once; the reset is released on the second
+     - low resets the trim register to code 3 at once; the reset is released on the second
        rising edge of clk after rst_n rises, and the third edge is the first that can write
    * - trim_we
      - input
@@ -57,7 +57,7 @@ Pins
    * - trim_d[3:0]
      - input
      - CMOS, 0 or vdd
-     - trim code to write, bit 0 the smallest step
+     - trim code to write, bit 0 the smallest step of R_F
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -443,7 +443,7 @@ Register interface
    * - Write
      - trim_d is loaded on a rising edge of clk while trim_we is high
    * - rst_n low
-     - code 8 at once, without a clock; trim_we is ignored
+     - code 3 at once, without a clock; trim_we is ignored
    * - rst_n rising
      - released by a two-flop synchronizer on the second rising edge of clk; the third rising
        edge is the first that can write
