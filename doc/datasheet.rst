@@ -93,14 +93,14 @@ resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run that CI made at commit 1f30baa
-(``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code of the trim. In
+Every figure in this table comes from the sign-off run that CI made at commit 735c463
+(``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code 3 of the trim. In
 the last column, E means the whole circuit with the core, the isolator and the bias
-extracted (Magic, capacitance only), the trim, the buffer and the detector as schematics
-with estimated wire loads, and the decode and trim register as the routed netlist of kit
-cells. S means the detector's own bench on its schematic, and M the model against the
-transistors in the same run. signoff itself labels every row "met on the schematic",
-because three blocks are not drawn yet.
+extracted (Magic, capacitance only), the buffer and the detector as schematics with estimated
+wire loads, and the decode and trim register as the routed netlist of kit cells. S means the
+detector's own bench on its schematic, and M the model against the transistors in the same
+run. signoff itself labels every row "met on the schematic", because two blocks are not
+drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -113,75 +113,75 @@ because three blocks are not drawn yet.
      - From
    * - Gain, lowest from 0.8 to 2.5 GHz
      - at least 10 dB
-     - 13.21 dB (ff_hot)
-     - 15.62 dB
-     - 15.98 dB (ss_cold)
+     - 13.18 dB (ff_hot)
+     - 15.54 dB
+     - 16.21 dB (ss_cold)
      - E
    * - S11, highest from 0.8 to 2.5 GHz
      - at most -8 dB
-     - -17.13 dB (ff_hot)
-     - -16.34 dB
-     - -12.63 dB (ss_hot)
+     - -17.99 dB (tt)
+     - -17.99 dB
+     - -12.82 dB (ss_hot)
      - E
    * - Noise figure at 2.4 GHz
      - at most 4.5 dB
-     - 2.18 dB (ff_cold)
-     - 3.02 dB
-     - 3.97 dB (ss_hot)
+     - 2.25 dB (ff_cold)
+     - 3.12 dB
+     - 4.07 dB (ss_hot)
      - E
    * - Supply rejection, 10 to 100 MHz
      - at least 20 dB
-     - 25.94 dB (ff_hot)
-     - 28.27 dB
-     - 29.82 dB (ff_cold)
+     - 25.15 dB (ff_hot)
+     - 27.74 dB
+     - 28.84 dB (ff_cold)
      - E
    * - Input P1dB at 2.4 GHz
      - at least -20 dBm
-     -
-     - -15.46 dBm
-     -
+     - 
+     - -15.49 dBm
+     - 
      - E, tt only
    * - Power at 1.8 V, 27 C
      - at most 30 mW
-     -
-     - 22.87 mW
-     -
+     - 
+     - 22.88 mW
+     - 
      - E, tt only
    * - Supply current
-     -
-     - 7.96 mA (ss_cold)
+     - 
+     - 7.95 mA (ss_cold)
      - 12.71 mA
-     - 15.89 mA (ff_cold)
+     - 15.90 mA (ff_cold)
      - E
    * - Gain at 2.4 GHz in a transient, -30 dBm tone
      - at least 10 dB
-     - 13.24 dB (ff_hot)
-     - 15.62 dB
-     - 15.93 dB (ss_cold)
+     - 13.22 dB (ff_hot)
+     - 15.55 dB
+     - 16.16 dB (ss_cold)
      - E
    * - Gain at 2.4 GHz after a supply ramp of 10 us or 1 ms
      - at least 10 dB
-     - 13.23 dB (ff_hot)
-     - 15.61 dB
-     - 15.92 dB (ss_cold)
+     - 13.21 dB (ff_hot)
+     - 15.54 dB
+     - 16.14 dB (ss_cold)
      - E
    * - Phase margin of the feedback loop
      - at least 45 deg
-     - 101.1 deg (ff_cold)
-     - 138.5 deg
-     -
+     - 112.1 deg (ff_cold)
+     - 137.0 deg
+     - 
      - E
    * - DC level of rf_out
-     -
+     - 
      - 0.359 V (ss_cold)
      - 0.465 V
      - 0.544 V (ff_hot)
      - E
    * - Test-mode gain error, ten mismatch samples a corner
      - within 1.5 dB
-     - -0.54 dB (ss_cold)
-     - -0.24 to -0.08 dB
-     - +0.48 dB (ff_cold)
+     - -0.67 dB (ss_cold)
+     - -0.22 to -0.06 dB
+     - +0.30 dB (ff_cold)
      - E
    * - Detector rise at tap a for a 15 mV tone
      - plan: at least 5 mV, not met
@@ -191,36 +191,35 @@ because three blocks are not drawn yet.
      - S
    * - Detector law error at tap b, 15 to 130 mV
      - at most 0.5 dB
-     -
+     - 
      - 0.10 dB
      - 0.24 dB (ss_cold)
      - S
    * - Detector supply current when off
-     -
-     -
+     - 
+     - 
      - 0.0001 uA
      - 0.0065 uA (ff_hot)
      - S
    * - Model gain at 2.4 GHz less the transistors'
      - within 0.5 dB
-     - +0.19 dB (ss_cold)
-     - +0.23 dB
-     - +0.31 dB (ff_hot)
+     - +0.26 dB (ss_cold)
+     - +0.30 dB
+     - +0.37 dB (ff_hot)
      - M
 
 The test-mode decode and trim register in the same run: their Icarus bench found 0 failures
 in 266 checks and 0 unknown outputs after reset, and the stock OpenROAD flow routed them with
-0 violations, a worst setup slack of 3.90 ns and a worst hold slack of 0.14 ns over the slow
+0 violations, a worst setup slack of 3.88 ns and a worst hold slack of 0.14 ns over the slow
 and fast corners, with clk at 50 MHz and a 5% derate.
 
-Three figures fall short of a goal. The noise figure misses its stretch goal of 3.5 dB at
-ss_hot (3.97 dB) and ff_hot (3.80 dB), while it meets the specification's limit
-everywhere. A stretch row is printed and gates nothing. The trimmed ratio at ff_hot stays
-1.59 dB under the trim's target (see Bias trim below). The detector's rise at tap a for a
-15 mV tone stays under the plan's 5 mV floor at every corner. Three recorded attempts and an analysis show this floor out of reach while
-the detector's offset node must stay in its follower's range, and the test-mode error row it
-serves is met with 0.86 dB of margin. signoff prints it as unmet, and it stands in
-``signoff/pending`` with its best figure.
+Two figures fall short of a goal. The noise figure misses its stretch goal of 3.5 dB at
+ss_hot (4.07 dB) and ff_hot (3.89 dB), while it meets the specification's limit everywhere.
+A stretch row is printed and gates nothing. The detector's rise at tap a for a 15 mV tone
+stays under the plan's 5 mV floor at every corner. Three recorded attempts and an analysis
+show this floor out of reach while the detector's offset node must stay in its follower's
+range, and the test-mode error row it serves is met with 0.83 dB of margin. signoff prints it
+as unmet, and it stands in ``signoff/pending`` with its best figure.
 
 
 Curves
@@ -280,9 +279,10 @@ gain into the 300 fF mixer input.
 Layout
 ------
 
-The core, the isolator and the bias are drawn (Magic, one Tcl script a block), clean in DRC
-and LVS, and simulated extracted in every row above. The trim, the buffer and the detector
-are still schematics with estimated wire loads. The pictures come from ``make pictures``.
+The core with its R_F bank, the isolator and the bias are drawn (Magic, one Tcl script a
+block), clean in DRC and LVS, and simulated extracted in every row above. The buffer and the
+detector are still schematics with estimated wire loads. The pictures come from ``make
+pictures``.
 
 .. list-table::
    :header-rows: 1
@@ -296,71 +296,145 @@ are still schematics with estimated wire loads. The pictures come from ``make pi
    * - lna_bias
      - .. image:: layout_lna_bias.png
 
-Bias trim
+Gain trim
 ---------
 
-The trim sets the core's current from the tester's reading. lna_bias keeps a fixed 75 uA of
-the ibp sink, and lna_trim adds a 4-bit current DAC beside it, whose code comes from a
-register in lna_ctrl. The core mirrors ibp about 30 times into its PMOS source, so each step
-of 3.1 uA moves the core current by about 0.1 mA. The trim touches neither R_F nor R_L, so
-the match and the noise move only with g_m.
+The trim sets the feedback resistor R_F from the tester's reading. R_F is a 520 ohm base in
+parallel with four legs inside lna_core. Leg k is 2^k units of 16.8 kohm in parallel, in
+series with a low-V_T switch of 2^k unit switches that closes while bit k of the code is
+low, so the code adds conductance in equal steps as it falls. A higher code gives a higher
+R_F, which raises both the core's closed-loop gain and the share of V(rf_in) that reaches the
+gate, so the tester's ratio rises with the code by about 0.13 dB a code. R_F carries no DC,
+so the trim moves no operating point.
 
-The register resets to code 8, mid-scale, which draws the ibp of the design before the trim,
-so a part that is never trimmed behaves as that design did. The codes run from -24 % to
-+21 % of ibp. The upward range stops where the core's PMOS source keeps its headroom at
-ss_cold (480.4 mV at code 15 against the op_pmos row's 480 mV). The code is volatile: the
-system writes it again after every power-up and every reset, from the value that the tester
-stored.
+The register resets to code 3 (0011), which gives 384 ohm at tt, the R_F of the design before
+the trim, so a part that is never trimmed behaves as that design did and every row above,
+judged at the reset code, keeps its margin. The range is mostly upward (three codes down and
+twelve up), because the fast, hot corner with low resistors reads about 2 dB under the slow
+corners and must come up, while the slow corners come down by a few tenths. The code is
+volatile: the register powers up unknown, rst_n loads the reset code, and the system must
+write the code that the tester stored after every power-up and every reset.
+
+R_F at each code (trim_dac bench in the CI run at commit 735c463; at 2.4 GHz, R_F is the series
+element of the bank's pi equivalent):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - ibp, code 0
-     - ibp, code 8 (reset)
-     - ibp, code 15
-     - Step
-     - Ratio a code (model)
-   * - tt
-     - 77.4 uA
-     - 102.4 uA
-     - 124.2 uA
-     - 3.12 uA
-     - 0.0105 dB
-   * - ss_hot
-     - 73.6 uA
-     - 97.7 uA
-     - 118.7 uA
-     - 3.00 uA
-     - 0.0187 dB
-   * - ss_cold
-     - 53.7 uA
-     - 71.8 uA
-     - 87.6 uA
-     - 2.26 uA
-     - 0.0157 dB
-   * - ff_cold
-     - 81.0 uA
-     - 107.2 uA
-     - 130.0 uA
-     - 3.27 uA
-     - 0.0044 dB
-   * - ff_hot
-     - 102.9 uA
-     - 134.9 uA
-     - 162.9 uA
-     - 4.00 uA
-     - 0.0089 dB
+   * - Code
+     - t[3:0]
+     - tt, 1 MHz (ohm)
+     - tt, 2.4 GHz (ohm)
+     - ss_cold, 1 MHz (ohm)
+     - ff_hot, 1 MHz (ohm)
+   * - 0
+     - 0000
+     - 360.3
+     - 361.1
+     - 417.6
+     - 322.5
+   * - 1
+     - 0001
+     - 367.8
+     - 368.1
+     - 425.4
+     - 329.0
+   * - 2
+     - 0010
+     - 375.7
+     - 374.4
+     - 433.4
+     - 335.8
+   * - 3 (reset)
+     - 0011
+     - 383.8
+     - 382.0
+     - 441.8
+     - 342.8
+   * - 4
+     - 0100
+     - 392.4
+     - 389.8
+     - 450.5
+     - 350.2
+   * - 5
+     - 0101
+     - 401.3
+     - 397.9
+     - 459.5
+     - 357.8
+   * - 6
+     - 0110
+     - 410.7
+     - 406.6
+     - 468.9
+     - 365.9
+   * - 7
+     - 0111
+     - 420.5
+     - 415.6
+     - 478.7
+     - 374.2
+   * - 8
+     - 1000
+     - 430.7
+     - 425.0
+     - 489.0
+     - 383.0
+   * - 9
+     - 1001
+     - 441.5
+     - 435.2
+     - 499.6
+     - 392.2
+   * - 10
+     - 1010
+     - 452.9
+     - 445.0
+     - 510.8
+     - 401.9
+   * - 11
+     - 1011
+     - 464.8
+     - 456.3
+     - 522.4
+     - 412.0
+   * - 12
+     - 1100
+     - 477.4
+     - 467.6
+     - 534.6
+     - 422.7
+   * - 13
+     - 1101
+     - 490.7
+     - 480.0
+     - 547.4
+     - 433.9
+   * - 14
+     - 1110
+     - 504.8
+     - 493.9
+     - 560.8
+     - 445.7
+   * - 15
+     - 1111
+     - 519.7
+     - 507.9
+     - 574.8
+     - 458.2
 
-The DAC is monotonic at every corner, its largest step error is 0.002 LSB, and 0.04 LSB over
-ten mismatch samples at tt (trim_dac bench). The last column is the model's ratio at code
-15 less that at code 0, over 15 (model bench).
+R_F rises at every step, at every corner, at 1 MHz and at 2.4 GHz. The steps grow with the
+code, because the legs add conductance (10.6 ohm on average at tt, 7.5 ohm at the bottom
+and 14.9 ohm at the top). The largest departure of one step from the mean step is 0.34 to
+0.40 LSB over the five corners at 1 MHz, 0.34 to 0.44 LSB at 2.4 GHz, and 0.38 to 0.44 LSB
+over ten mismatch samples at tt.
 
 The target of the trim is the tester's own figure, the ratio |V(rf_out)/V(rf_in)| at 2.4
-GHz, at 14.2 dB. That is midway between the slow corners' lowest reachable ratio and
-ff_cold's highest. The search is the production test's (document Production test) and reads
-the detector alone. It lands as below (trim bench), with the specification's gain at 2.4 GHz
-beside it.
+GHz, at 14.46 dB, midway between the highest ratio at code 0 (ss_cold, 14.69 dB) and the
+lowest at code 15 (ff_hot, 14.23 dB). The search is the production test's (document
+Production test) and reads the detector alone. It lands as below (trim bench in the same
+run), with the specification's gain at 2.4 GHz beside it.
 
 .. list-table::
    :header-rows: 1
@@ -369,64 +443,67 @@ beside it.
      - Code
      - Ratio, reset code
      - Ratio, trimmed
-     - Trimmed less 14.2 dB
+     - Trimmed less 14.46 dB
      - Gain at 2.4 GHz, reset code
      - Gain at 2.4 GHz, trimmed
      - S11, trimmed
      - NF, trimmed
    * - tt
-     - 0
-     - 14.41 dB
-     - 14.32 dB
-     - +0.12 dB
-     - 15.64 dB
-     - 15.59 dB
-     - -15.8 dB
-     - 3.07 dB
+     - 2
+     - 14.53 dB
+     - 14.43 dB
+     - -0.03 dB
+     - 15.57 dB
+     - 15.48 dB
+     - -17.6 dB
+     - 3.15 dB
    * - ss_hot
-     - 3
-     - 14.36 dB
-     - 14.26 dB
-     - +0.06 dB
-     - 15.80 dB
-     - 15.74 dB
-     - -12.2 dB
-     - 4.03 dB
+     - 1
+     - 14.63 dB
+     - 14.48 dB
+     - +0.02 dB
+     - 15.81 dB
+     - 15.69 dB
+     - -13.1 dB
+     - 4.13 dB
    * - ss_cold
      - 0
-     - 14.50 dB
-     - 14.37 dB
-     - +0.17 dB
-     - 16.01 dB
-     - 15.91 dB
-     - -13.1 dB
-     - 2.70 dB
+     - 14.91 dB
+     - 14.69 dB
+     - +0.23 dB
+     - 16.23 dB
+     - 16.09 dB
+     - -13.7 dB
+     - 2.74 dB
    * - ff_cold
-     - 15
-     - 14.00 dB
-     - 14.02 dB
-     - -0.18 dB
-     - 14.84 dB
-     - 14.84 dB
-     - -14.2 dB
+     - 6
+     - 14.06 dB
+     - 14.46 dB
+     - +0.00 dB
+     - 14.76 dB
+     - 15.09 dB
+     - -14.8 dB
      - 2.17 dB
    * - ff_hot
      - 15
-     - 12.56 dB
-     - 12.61 dB
-     - -1.59 dB
-     - 13.26 dB
-     - 13.24 dB
-     - -16.2 dB
-     - 3.76 dB
+     - 12.76 dB
+     - 14.23 dB
+     - -0.23 dB
+     - 13.23 dB
+     - 14.35 dB
+     - -13.1 dB
+     - 3.44 dB
 
-Over the five corners the trim narrows the tester's ratio from 12.56 to 14.50 dB (1.94 dB)
-to 12.61 to 14.37 dB (1.76 dB), and over the four corners other than ff_hot from 0.50 dB to
-0.34 dB. The specification's gain at 2.4 GHz goes from 13.26 to 16.01 dB to 13.24 to 15.91
-dB. Five mismatch samples at ss_cold land between +0.12 and +0.26 dB of the target. ff_hot
-misses the project's 0.5 dB window by 1.1 dB: its ratio is set by the low resistor corner,
-and a trim of the core current moves the ratio by at most 0.17 dB at any corner, because a
-higher g_m also lowers the gate's share of V(rf_in) behind the series inductor.
+Over the five corners the trim narrows the tester's ratio from 12.76 to 14.91 dB (2.15 dB)
+to 14.23 to 14.69 dB (0.46 dB), and the specification's gain at 2.4 GHz from 13.23 to
+16.23 dB (3.00 dB) to 14.35 to 16.09 dB (1.74 dB). The gain keeps more of its spread than
+the ratio, because the input network's transfer, which the tester cannot see, differs over
+the corners. ss_cold and ff_hot use the ends of the range. MISMATCH_SENTENCE
+
+At the ends of the range the match and the loop hold at their worst corners (trim_ends
+bench): S11 -13.1 dB at code 0 and -10.4 dB at code 15 (ss_hot), and a phase margin of 101
+deg at code 0 (ff_cold) and 122 deg at code 15 (ss_hot). The noise figure is highest at
+code 0, 4.17 dB at ss_hot, and falls as R_F rises.
 
 Register interface
 ~~~~~~~~~~~~~~~~~~
@@ -448,9 +525,10 @@ Register interface
      - released by a two-flop synchronizer on the second rising edge of clk; the third rising
        edge is the first that can write
    * - Timing (OpenROAD flow, slow and fast, 5% derate)
-     - setup slack 3.90 ns, hold slack 0.14 ns
+     - setup slack 3.88 ns, hold slack 0.14 ns
 
-Every figure in this section comes from the same CI run at commit 1f30baa.
+Every figure in this section comes from the same CI run at commit 735c463, except where it
+names another run.
 
 Test mode
 ---------
@@ -458,8 +536,8 @@ Test mode
 With tm_en high the detector is on and tm_sel picks its tap. The tester applies a -25 dBm
 tone at 2.4 GHz, reads det_out with the tone on and off at tap a (rf_in) and at tap b
 (rf_out), and takes the test-mode gain as 10 log10 of the rise at tap b over the rise at tap a.
-The rise is 2.5 to 5.4 mV at tap a and 45 to 136 mV at tap b over the fifty runs of the
-testmode bench in the same CI run. The document Production test gives the procedure, the
+The rise is 2.0 to 5.2 mV at tap a and 45 to 131 mV at tap b over the fifty runs of the
+testmode bench in the CI run at commit 735c463. The document Production test gives the procedure, the
 readings of a healthy part, the pass limits (10.1 to 16.0 dB) and the trim step.
 
 The decode is combinational, from the standard cells (``rtl/lna_ctrl.sv`` through the stock
