@@ -225,9 +225,9 @@ as unmet, and it stands in ``signoff/pending`` with its best figure.
 Curves
 ------
 
-These curves come from the model (``make sweeps`` at commit 5145b15, every corner), which
-agrees with the transistors within 0.30 dB on the gain at 2.4 GHz at every corner. The shaded
-band is 0.8 to 2.5 GHz, and the dashed line is the specification's limit.
+These curves come from the model (``make sweeps`` at commit 6a9d0f2, every corner, at the
+reset code), which agrees with the transistors within 0.37 dB on the gain at 2.4 GHz at every
+corner. The shaded band is 0.8 to 2.5 GHz, and the dashed line is the specification's limit.
 
 .. image:: model_gain.png
 
@@ -246,35 +246,35 @@ From the same run, over 0.8 to 2.5 GHz:
      - NF, highest
      - Gain within 3 dB of its peak
    * - tt
-     - 15.85 to 16.01 dB
-     - -15.8 dB
-     - 3.08 dB
-     - 0.18 to 4.93 GHz
+     - 15.85 to 15.98 dB
+     - -17.4 dB
+     - 3.15 dB
+     - 0.18 to 4.70 GHz
    * - ss_hot
-     - 15.98 to 16.28 dB
-     - -11.5 dB
-     - 4.01 dB
-     - 0.14 to 4.41 GHz
+     - 16.07 to 16.32 dB
+     - -11.0 dB
+     - 4.09 dB
+     - 0.14 to 4.21 GHz
    * - ss_cold
-     - 16.18 to 16.37 dB
-     - -12.9 dB
-     - 2.69 dB
-     - 0.15 to 4.61 GHz
+     - 16.48 to 16.59 dB
+     - -12.1 dB
+     - 2.70 dB
+     - 0.15 to 4.40 GHz
    * - ff_cold
-     - 15.03 to 15.22 dB
-     - -14.3 dB
-     - 2.25 dB
-     - 0.21 to 5.27 GHz
+     - 15.01 to 15.19 dB
+     - -14.2 dB
+     - 2.30 dB
+     - 0.21 to 5.05 GHz
    * - ff_hot
-     - 13.53 to 13.76 dB
-     - -16.3 dB
-     - 3.87 dB
-     - 0.19 to 4.75 GHz
+     - 13.57 to 13.80 dB
+     - -15.9 dB
+     - 3.93 dB
+     - 0.19 to 4.54 GHz
 
 Every model figure in this table meets the specification's limits at every corner. Note that
-the model reads the gain about 0.2 dB higher than the transistors. ``make sweeps`` also
-writes a Touchstone file a corner into ``build/sweeps``, with S11 in 50 ohm and S21 as the
-gain into the 300 fF mixer input.
+the model reads the gain 0.26 to 0.37 dB higher than the transistors, and its S11 at ss_hot
+1.8 dB higher than the sp bench's. ``make sweeps`` also writes a Touchstone file a corner into
+``build/sweeps``, with S11 in 50 ohm and S21 as the gain into the 300 fF mixer input.
 
 Layout
 ------
@@ -498,7 +498,15 @@ Over the five corners the trim narrows the tester's ratio from 12.76 to 14.91 dB
 to 14.23 to 14.69 dB (0.46 dB), and the specification's gain at 2.4 GHz from 13.23 to
 16.23 dB (3.00 dB) to 14.35 to 16.09 dB (1.74 dB). The gain keeps more of its spread than
 the ratio, because the input network's transfer, which the tester cannot see, differs over
-the corners. ss_cold and ff_hot use the ends of the range. MISMATCH_SENTENCE
+the corners. ss_cold and ff_hot use the ends of the range.
+
+With mismatch, ten samples at ff_cold land between -0.45 and +0.07 dB of the target. At
+ss_cold, where the test-mode error spreads most (-0.67 to +0.25 dB), seven samples land
+between +0.04 and +0.37 dB and three between +0.51 and +0.60 dB, outside the 0.5 dB window
+(``signoff sim ... trim --corner ss_cold --samples 10`` at commit dfdfe02). In those parts
+the detector reads the written codes differently from the reset code; the design failure
+note 'Readings at written codes disagree with the reading at reset under mismatch' gives
+what was checked. The row stands in ``signoff/pending``.
 
 At the ends of the range the match and the loop hold at their worst corners (trim_ends
 bench): S11 -13.1 dB at code 0 and -10.4 dB at code 15 (ss_hot), and a phase margin of 101
@@ -538,7 +546,7 @@ tone at 2.4 GHz, reads det_out with the tone on and off at tap a (rf_in) and at 
 (rf_out), and takes the test-mode gain as 10 log10 of the rise at tap b over the rise at tap a.
 The rise is 2.0 to 5.2 mV at tap a and 45 to 131 mV at tap b over the fifty runs of the
 testmode bench in the CI run at commit 735c463. The document Production test gives the procedure, the
-readings of a healthy part, the pass limits (10.1 to 16.0 dB) and the trim step.
+readings of a healthy part, the pass limits (9.9 to 16.0 dB) and the trim step.
 
 The decode is combinational, from the standard cells (``rtl/lna_ctrl.sv`` through the stock
 OpenROAD flow, with the trim register). With tm_en low, both taps are open and the detector

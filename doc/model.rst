@@ -89,9 +89,10 @@ is not a finite number.
 Agreement with the transistors
 ------------------------------
 
-``make sweeps`` at commit 5145b15 ran the model bench at every corner (``signoff sim
-signoff/wilmatch_lna.toml model``). The transistor figures come from whole-circuit decks in
-the same run.
+``make sweeps`` at commit 6a9d0f2 ran the model bench at every corner (``signoff sim
+signoff/wilmatch_lna.toml model``), with the core, its R_F bank, the isolator and the bias
+extracted, at the reset code. The transistor figures come from whole-circuit decks in the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -102,32 +103,32 @@ the same run.
      - S11 at 2.4 GHz, model / transistors
      - NF at 2.4 GHz, model / transistors
    * - tt
-     - 15.87 / 15.64 dB
-     - +0.22 dB
-     - -15.9 / -16.3 dB
-     - 3.06 / 3.02 dB
-   * - ss_hot
-     - 16.00 / 15.80 dB
-     - +0.19 dB
-     - -11.5 / -12.6 dB
-     - 3.99 / 3.97 dB
-   * - ss_cold
-     - 16.19 / 16.00 dB
-     - +0.19 dB
-     - -12.9 / -13.7 dB
-     - 2.67 / 2.64 dB
-   * - ff_cold
-     - 15.05 / 14.84 dB
-     - +0.21 dB
-     - -15.1 / -14.9 dB
-     - 2.24 / 2.18 dB
-   * - ff_hot
-     - 13.56 / 13.26 dB
+     - 15.86 / 15.57 dB
      - +0.30 dB
-     - -19.9 / -21.7 dB
-     - 3.85 / 3.80 dB
+     - -17.4 / -17.9 dB
+     - 3.13 / 3.12 dB
+   * - ss_hot
+     - 16.10 / 15.81 dB
+     - +0.29 dB
+     - -11.0 / -12.8 dB
+     - 4.06 / 4.07 dB
+   * - ss_cold
+     - 16.49 / 16.23 dB
+     - +0.26 dB
+     - -12.2 / -13.6 dB
+     - 2.67 / 2.67 dB
+   * - ff_cold
+     - 15.03 / 14.76 dB
+     - +0.28 dB
+     - -16.2 / -15.6 dB
+     - 2.28 / 2.25 dB
+   * - ff_hot
+     - 13.60 / 13.23 dB
+     - +0.37 dB
+     - -21.6 / -24.9 dB
+     - 3.90 / 3.89 dB
 
-The model reads about 0.2 dB high everywhere. About half of that is the buffer, whose single
+The model reads 0.26 to 0.37 dB high everywhere. About half of that is the buffer, whose single
 pole fitted at 1 GHz falls more slowly than the follower does by 2.4 GHz. The rest is the
 core, whose output conductance rises with frequency as the cascode node loses its impedance,
 which a conductance fixed at 1 GHz misses. Over the band the largest error is 0.32 dB
@@ -164,52 +165,63 @@ comes from the same equations as the gain. The bench prints it as ``model_ratio_
 over 15, which the tester's search takes as its first step. ``model_ratio_db`` is still the
 ratio of the reset code's own parameter set, and ``core_rf_reset_ohm`` its R_F.
 
-These are from ``signoff sim signoff/wilmatch_lna.toml model --corner tt --schematic`` and the
-same at ff_hot, at commit 39b2559, with every block from its schematic while lna_core's layout
-is redrawn.
+These come from the same ``make sweeps`` run at commit 6a9d0f2, extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
      - ff_hot
    * - R_F at codes 0, 3 and 15 (bank)
-     - 360.8, 384.3, 519.8 ohm
-     - 321.2, 341.6, 457.9 ohm
+     - 360.0, 383.1, 515.2 ohm
+     - 419.0, 442.4, 569.4 ohm
+     - 322.0, 341.9, 454.0 ohm
    * - R_F of the reset code's own run
-     - 384.3 ohm
-     - 341.6 ohm
+     - 382.3 ohm
+     - 441.3 ohm
+     - 341.3 ohm
    * - ratio at codes 0, 3 and 15
-     - 14.00, 14.36, 15.96 dB
-     - 12.25, 12.60, 14.11 dB
+     - 14.47, 14.82, 16.36 dB
+     - 14.89, 15.17, 16.35 dB
+     - 12.74, 13.08, 14.51 dB
    * - mean step a code
-     - 0.131 dB
-     - 0.124 dB
+     - 0.126 dB
+     - 0.097 dB
+     - 0.118 dB
    * - gain at 2.4 GHz, model less transistors
-     - +0.24 dB
-     - +0.28 dB
+     - +0.30 dB
+     - +0.26 dB
+     - +0.37 dB
 
-The steps are not quite equal in dB. At tt they grow from 0.119 dB (code 0 to 1) to 0.144 dB
+The steps are not quite equal in dB. At tt they grow from 0.115 dB (code 0 to 1) to 0.138 dB
 (code 14 to 15), because equal steps of conductance are longer steps of resistance as R_F
-rises.
+rises. The model's ratio reads about 0.3 dB over the transistors' at the same code, as its
+gain does (tt at the reset code: 14.82 against 14.53 dB in the trim bench of the CI run at
+commit 735c463). The tester's target is therefore taken from the transistors, and the model
+gives only the size of the search's first step, where an offset does not matter.
 
 To check the two formulas we ran the same composed core deck by hand at all sixteen codes,
 with signoff's own ``.spiceinit`` and header from those runs (the hand runs at codes 0 and 15
 read exactly what the bench read), and took a whole parameter set at each code. At tt and
 ff_hot the bank's R_F lies within 0.06 ohm of the deck's at every code, C_g and C_o within
 2 fF, C_f within 1.1 fF, and the ratio within 0.008 dB of the ratio from the parameter set
-taken at that code. The capacitances are not exactly linear because the legs' poly does not
-scale with the code (leg 0 carries eight units and leg 3 one).
+taken at that code. That check was run on the first bank, whose legs were units in series
+(leg 0 eight units, leg 3 one), at commit 39b2559 on the schematic; the bank now has equal
+units in parallel, whose capacitance scales with the code, and the check has not been run
+again on it.
 
 A planted fault that moves the model
 ------------------------------------
 
-The fault ``core_feedback_half`` draws R_F at half its length, in the schematic and the layout
-alike. On a patched copy at tt the model bench read a gain of 12.57 dB against the transistors'
-12.36 dB (error +0.22 dB), so the model's gain moved by -3.30 dB and the transistors' by
--3.29 dB. The fault is caught by the noise figure row, which reads 4.86 dB at ss_hot against
-its limit of 4.5 dB.
+The fault ``core_feedback_half`` draws R_F's 520 ohm base at half its length, in the schematic
+and the layout alike, which takes R_F at the reset code from 384 to about 246 ohm. On a
+patched copy at tt the model bench read a gain of 13.15 dB against the transistors' 12.86 dB
+(error +0.29 dB), so the model's gain moved by -2.72 dB and the transistors' by -2.71 dB
+(``signoff sim signoff/wilmatch_lna.toml model --corner tt`` on a copy of commit 6a9d0f2 with
+the patch applied). The fault is caught by the noise figure row, which reads 4.78 dB at
+ss_hot against its limit of 4.5 dB (the faults check of the CI run at commit 735c463).
 
 Sweeps
 ------

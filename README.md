@@ -33,73 +33,81 @@ in lna_ctrl to a bank of switched legs beside R_F inside lna_core, and raises R_
 
 ## Results
 
-Every figure below was made by the sign-off run that CI made at commit 1f30baa (`.ci/run` on
-a clean clone with an empty HOME, 1563 s on 8 cores), which runs `signoff run` on every
-configuration. lna_core, lna_isolator and lna_bias are drawn and simulated extracted together
-(Magic, capacitance only; the core's and the isolator's fingers joined by `make merged`).
-lna_trim, lna_buffer and lna_detector are still schematics with estimated wire loads, so
-signoff prints every row as "met on the schematic". The test-mode decode and the trim
-register are the routed netlist from the OpenROAD flow, as kit cells. The worst column is
-taken over the five locked corners: tt, ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V,
--40 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 85 C, low resistors); test mode
-also over ten mismatch samples at each. Every bench that starts from a DC solve holds rst_n
-low, so these rows are at the reset code 8.
+Every figure below was made by the sign-off run that CI made at commit 735c463 (`.ci/run` on
+a clean clone with an empty HOME, 753 s on 8 cores), which runs `signoff run` on every
+configuration, except where a row names another run. lna_core with its R_F bank, lna_isolator
+and lna_bias are drawn and simulated extracted together (Magic, capacitance only; the core's
+and the isolator's fingers joined by `make merged`). lna_buffer and lna_detector are still
+schematics with estimated wire loads, so signoff prints every row as "met on the schematic".
+The test-mode decode and the trim register are the routed netlist from the OpenROAD flow, as
+kit cells. The worst column is taken over the five locked corners: tt, ss_hot (ss, 1.62 V,
+85 C), ss_cold (ss, 1.62 V, -40 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 85 C,
+low resistors); test mode also over ten mismatch samples at each. Every bench that starts
+from a DC solve holds rst_n low, so these rows are at the reset code 3.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| gain, lowest from 0.8 to 2.5 GHz | at least 10 dB | 15.6 dB | 13.2 dB (ff_hot) |
-| S11, highest from 0.8 to 2.5 GHz | at most -8 dB | -16.3 dB | -12.6 dB (ss_hot) |
-| noise figure at 2.4 GHz | at most 4.5 dB | 3.02 dB | 3.97 dB (ss_hot) |
-| supply rejection, 10 to 100 MHz | at least 20 dB | 28.3 dB | 25.9 dB (ff_hot) |
+| gain, lowest from 0.8 to 2.5 GHz | at least 10 dB | 15.5 dB | 13.2 dB (ff_hot) |
+| S11, highest from 0.8 to 2.5 GHz | at most -8 dB | -18.0 dB | -12.8 dB (ss_hot) |
+| noise figure at 2.4 GHz | at most 4.5 dB | 3.12 dB | 4.07 dB (ss_hot) |
+| supply rejection, 10 to 100 MHz | at least 20 dB | 27.7 dB | 25.2 dB (ff_hot) |
 | input P1dB at 2.4 GHz | at least -20 dBm | -15.5 dBm | tt only |
-| test-mode gain error at 2.4 GHz | within 1.5 dB | -0.24 to -0.08 dB | -0.54 dB (ss_cold), +0.48 dB (ff_cold) |
+| test-mode gain error at 2.4 GHz | within 1.5 dB | -0.22 to -0.06 dB | -0.67 dB (ss_cold), +0.30 dB (ff_cold) |
 | power at 1.8 V, 27 C | at most 30 mW | 22.9 mW | tt only |
 | whole circuit in transient, gain at 2.4 GHz | at least 10 dB | 15.6 dB | 13.2 dB (ff_hot) |
-| gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 15.6 dB | 13.2 dB (ff_hot) |
-| phase margin of the feedback loop | at least 45 deg | 139 deg | 101 deg (ff_cold) |
-| model gain at 2.4 GHz less the transistors' | within 0.5 dB | +0.23 dB | +0.31 dB (ff_hot) |
+| gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 15.5 dB | 13.2 dB (ff_hot) |
+| phase margin of the feedback loop | at least 45 deg | 137 deg | 112 deg (ff_cold) |
+| model gain at 2.4 GHz less the transistors' | within 0.5 dB | +0.30 dB | +0.37 dB (ff_hot) |
 | Icarus bench of the decode and register: failures, unknown outputs after reset | 0, 0 | 0 in 266 checks, 0 | |
-| OpenROAD flow of lna_ctrl, clk at 50 MHz: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 3.90 ns, 0.14 ns | over slow and fast |
-| S11, stretch | at most -10 dB | -16.3 dB | -12.6 dB (ss_hot) |
-| noise figure, stretch | at most 3.5 dB | 3.02 dB | 3.97 dB (ss_hot), missed |
+| OpenROAD flow of lna_ctrl, clk at 50 MHz: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 3.88 ns, 0.14 ns | over slow and fast |
+| S11, stretch | at most -10 dB | -18.0 dB | -12.8 dB (ss_hot) |
+| noise figure, stretch | at most 3.5 dB | 3.12 dB | 4.07 dB (ss_hot), missed |
 
-The bias trim, with the project's own rows:
+The gain trim on R_F, with the project's own rows:
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| trimmed ratio less the 14.2 dB target | within 0.5 dB | +0.12 dB (code 0) | -1.59 dB (ff_hot, code 15), missed, out of reach |
-| the same, five mismatch samples at ss_cold | within 0.5 dB | | +0.12 to +0.26 dB |
-| S11 over the band at the trimmed code | at most -8 dB | -15.8 dB | -12.2 dB (ss_hot) |
-| noise figure at 2.4 GHz at the trimmed code | at most 4.5 dB | 3.07 dB | 4.03 dB (ss_hot) |
-| trim DAC: every step positive; largest step error | 1; at most 0.5 LSB | 1; 0.002 LSB | 0.04 LSB (tt, ten samples) |
-| op headroom at codes 8, 0 and 15, PMOS source | at least 480 mV | 703 mV | 480.4 mV (ss_cold, code 15) |
+| trimmed ratio less the 14.46 dB target | within 0.5 dB | -0.03 dB (code 2) | +0.23 dB (ss_cold, code 0), -0.23 dB (ff_hot, code 15) |
+| the same, ten mismatch samples at ff_cold | within 0.5 dB | | -0.45 to +0.07 dB |
+| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.04 to +0.60 dB, three samples over, pending (run at commit dfdfe02) |
+| S11 over the band at the trimmed code | at most -8 dB | -17.6 dB | -13.1 dB (ff_hot) |
+| noise figure at 2.4 GHz at the trimmed code | at most 4.5 dB | 3.15 dB | 4.13 dB (ss_hot) |
+| S11 at code 0 and at code 15 | at most -8 dB | | -13.1 dB and -10.4 dB (ss_hot) |
+| phase margin at code 0 and at code 15 | at least 45 deg | | 101 deg (ff_cold) and 122 deg (ss_hot) |
+| R_F bank: every step rises, at 1 MHz and at 2.4 GHz | 1 | 1 | 1 at every corner |
+| largest step error of R_F at 1 MHz; at 2.4 GHz | at most 0.5 LSB | 0.40; 0.43 LSB | 0.44 LSB (tt, ten samples); 0.44 LSB (ss_hot) |
 
-The target T is 14.2 dB, midway between the slow corners' lowest reachable ratio (14.37 dB
-at ss_cold) and ff_cold's highest (14.02 dB). The codes run from 0 to 15 and the register
-resets to code 8, mid-scale, which draws the same ibp as before the trim (102 uA at tt), so
-an untrimmed part behaves as the untrimmed design did. The range is -24 % to +21 % of ibp
-(77 to 124 uA at tt in steps of 3.1 uA): downward the slow corners reach the target, and
-upward the core's PMOS source keeps its op_pmos headroom at ss_cold (480.4 mV at code 15).
-The trim moves the ratio by at most 0.17 dB over the whole range, so ff_hot, whose ratio sits
-1.6 dB under the other corners because of the low resistor corner, cannot reach the target;
-the design failure note 'Trim target out of reach at ff_hot' gives the analysis and the three
-attempts.
+R_F is a 520 ohm base in parallel with four legs of 1, 2, 4 and 8 units of 16.8 kohm, each
+leg closed by its bit of t_n through a low-V_T switch. The code runs from 360 ohm (code 0) to
+520 ohm (code 15) at tt in steps of 7.5 to 14.9 ohm, and the register resets to code 3, which
+gives the 384 ohm of the design before the trim, so an untrimmed part behaves as that design
+did and every binding row, judged at the reset code, keeps its margin. Most of the range lies
+above the reset code, because ff_hot, with low resistors, reads about 2 dB under the slow
+corners. The target T is 14.46 dB, midway between the highest ratio at code 0 (ss_cold, 14.69
+dB) and the lowest at code 15 (ff_hot, 14.23 dB): the trim narrows the tester's ratio over the
+five corners from 12.76 to 14.91 dB to 14.23 to 14.69 dB, and the specification's gain at
+2.4 GHz from 13.23 to 16.23 dB to 14.35 to 16.09 dB. The code is volatile, so the system
+writes the stored code after every power-up. The bias trim that came first moved the ratio by
+at most 0.17 dB (design failure note 'Bias trim replaced by a trim of R_F').
 
 The drawn blocks also pass their own configurations in the same run (`signoff/lna_core.toml`,
 `lna_isolator.toml`, `lna_bias.toml`, each `SIGNOFF PASS`): DRC and LVS clean, core gain from
-gate to out at 2.4 GHz 14.6 dB at ff_hot against 14 dB, isolator rejection at 100 MHz 14.8 dB
-at ff_hot against 13 dB, ibp at the reset code 72 to 135 uA against 50 to 150 uA. Every
-planted fault is caught: the isolator's native at L 0.5 um and its missing native marker
-(`lna_isolator.toml`); R_F at half its length (noise figure 4.89 dB at ff_hot), sel_a left
-ungated by tm_en, the register's reset code written as 0111, and lna_trim's 4 and 8 units'
-switches swapped (step error 8.0 LSB) (`wilmatch_lna.toml`). The crossings of the ranges
-beyond the locked corners are in `doc/crossings.rst` (`make crossings`, outside CI).
+gate to out at 2.4 GHz 14.5 dB at ff_hot against 14 dB, isolator rejection at 100 MHz 14.8 dB
+at ff_hot against 13 dB, ibp 71 to 137 uA against 50 to 150 uA. Every planted fault is caught:
+the isolator's native at L 0.5 um and its missing native marker (`lna_isolator.toml`); R_F's
+base at half its length (noise figure 4.78 dB at ss_hot), sel_a left ungated by tm_en, the
+register's reset code written as 1100, and the gates of the bank's bit-2 and bit-3 switches
+swapped (step error 7.9 LSB) (`wilmatch_lna.toml`). The crossings of the ranges beyond the
+locked corners are in `doc/crossings.rst` (`make crossings`, outside CI, not run again for
+the R_F bank).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
-OPEN`, because two rows stay unmet, each recorded out of reach after three attempts: the
-detector's reading of a 15 mV tone at rf_in stays under the plan's 5 mV floor (1.6 to 2.8 mV),
-and the trimmed ratio at ff_hot stays 1.59 dB under its target. `signoff/pending` lists them
-with the other open items.
+OPEN`, because two rows stay unmet. The detector's reading of a 15 mV tone at rf_in stays
+under the plan's 5 mV floor (1.6 to 2.8 mV), recorded out of reach after three attempts. At
+ss_cold with mismatch three of ten parts trim 0.51 to 0.60 dB over the target, because their
+readings at written codes disagree with the reading at reset; the cause is not found yet
+(design failure note 'Readings at written codes disagree with the reading at reset under
+mismatch'). `signoff/pending` lists them with the other open items.
 
 `doc/datasheet.rst` gives the pins, the operating conditions, min, typ and max of every row,
 the trim and the model's curves. `doc/production_test.rst` is the tester's procedure with its
@@ -132,9 +140,14 @@ package `measure/` reads what they write (`spicedata.py`), computes the figures 
 than a `meas` line (`metrics.py`) and holds the post scripts (`post.py`). `model/lna.py` is the model of
 the whole amplifier; the command bench `model` (`model/bench.py`) runs the block decks in
 `benches/model` at each corner, takes the model's parameters from them (`model/extract.py`)
-and sets the model's gain beside the transistors', with the ratio at both end codes of the
-trim. `model/sweeps.py` draws the long sweeps. The command bench `trim` (`measure/trim.py`)
-runs the tester's search on the whole circuit with the decks in `benches/trim`.
+and sets the model's gain beside the transistors', with the tester's ratio at every code of
+the trim from R_F(code). `model/sweeps.py` draws the long sweeps. The command bench `trim`
+(`measure/trim.py`) runs the tester's search on the whole circuit with the decks in
+`benches/trim`, and `trim_ends` writes the two end codes and reads the match and the loop's
+margin there. The deck `trim_dac` steps the R_F bank through its sixteen codes.
+`flow/spice.py` also writes the decode with its register held in reset (flip-flops as the
+kit's tie cells at their reset outputs), which the testmode and p1db decks simulate because
+rst_n stays low through them and the switching register cost four fifths of each step.
 `doc/` has the datasheet, the production test, the model, the design review, the hand check,
 the crossings and a note for each design failure met so far. The plots `doc/model_*.png` are
 written by `make sweeps`, and the layout pictures `doc/layout_*.png` by `make pictures`
