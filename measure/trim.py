@@ -261,7 +261,7 @@ def trimmed(bench):
     held = bench.hold(chosen) if chosen != RESET_CODE else IN_RESET
     at_chosen = bench.small_signal("trimmed", held, chosen)
     matched = bench.match("trimmed_match", held, chosen)
-    reset = bench.small_signal("reset", IN_RESET, RESET_CODE)
+    reset = at_chosen if chosen == RESET_CODE else bench.small_signal("reset", IN_RESET, RESET_CODE)
     report([
         ("trim_code", chosen),
         ("trim_readings", len(history)),
