@@ -261,9 +261,12 @@ test that now covers the case.
      - The test-mode error spreads over about 1 dB with mismatch, so a part trims up to
        0.65 dB away from the target, and a mismatch row at ss_cold could not see it.
      - Serious
-     - ``trim_error_mismatch`` runs ten samples at ff_cold. The spread of the readings is the
-       detector's matching, which is the next work on the detector.
-     - ``trim_error_mismatch``; the testmode row's samples.
+     - ``trim_error_mismatch`` runs ten samples at ff_cold. With the bank drawn the test-mode
+       error spreads most at ss_cold (-0.67 to +0.25 dB), so ``trim_error_mismatch_ss_cold``
+       runs ten samples there too; three of them miss and the row is pending. The spread of
+       the readings is the detector's matching, which is the next work on the detector.
+     - ``trim_error_mismatch`` and ``trim_error_mismatch_ss_cold``; the testmode row's
+       samples.
    * - U5
      - Legs switched in by t lower R_F as the code rises, so the search would run backwards.
      - Serious
