@@ -93,7 +93,7 @@ resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run that CI made at commit 735c463
+Every figure in this table comes from the sign-off run that CI made at commit 96ac588
 (``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code 3 of the trim. In
 the last column, E means the whole circuit with the core, the isolator and the bias
 extracted (Magic, capacitance only), the buffer and the detector as schematics with estimated
@@ -315,7 +315,7 @@ corners and must come up, while the slow corners come down by a few tenths. The 
 volatile: the register powers up unknown, rst_n loads the reset code, and the system must
 write the code that the tester stored after every power-up and every reset.
 
-R_F at each code (trim_dac bench in the CI run at commit 735c463; at 2.4 GHz, R_F is the series
+R_F at each code (trim_dac bench in the CI run at commit 96ac588; at 2.4 GHz, R_F is the series
 element of the bank's pi equivalent):
 
 .. list-table::
@@ -502,8 +502,7 @@ the corners. ss_cold and ff_hot use the ends of the range.
 
 With mismatch, ten samples at ff_cold land between -0.45 and +0.07 dB of the target. At
 ss_cold, where the test-mode error spreads most (-0.67 to +0.25 dB), seven samples land
-between +0.04 and +0.37 dB and three between +0.51 and +0.60 dB, outside the 0.5 dB window
-(``signoff sim ... trim --corner ss_cold --samples 10`` at commit dfdfe02). In those parts
+between +0.04 and +0.37 dB and three between +0.51 and +0.60 dB, outside the 0.5 dB window. In those parts
 the detector reads the written codes differently from the reset code; the design failure
 note 'Readings at written codes disagree with the reading at reset under mismatch' gives
 what was checked. The row stands in ``signoff/pending``.
@@ -535,7 +534,7 @@ Register interface
    * - Timing (OpenROAD flow, slow and fast, 5% derate)
      - setup slack 3.88 ns, hold slack 0.14 ns
 
-Every figure in this section comes from the same CI run at commit 735c463, except where it
+Every figure in this section comes from the same CI run at commit 96ac588, except where it
 names another run.
 
 Test mode
@@ -545,7 +544,7 @@ With tm_en high the detector is on and tm_sel picks its tap. The tester applies 
 tone at 2.4 GHz, reads det_out with the tone on and off at tap a (rf_in) and at tap b
 (rf_out), and takes the test-mode gain as 10 log10 of the rise at tap b over the rise at tap a.
 The rise is 2.0 to 5.2 mV at tap a and 45 to 131 mV at tap b over the fifty runs of the
-testmode bench in the CI run at commit 735c463. The document Production test gives the procedure, the
+testmode bench in the CI run at commit 96ac588. The document Production test gives the procedure, the
 readings of a healthy part, the pass limits (9.9 to 16.0 dB) and the trim step.
 
 The decode is combinational, from the standard cells (``rtl/lna_ctrl.sv`` through the stock

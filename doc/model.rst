@@ -199,7 +199,7 @@ The steps are not quite equal in dB. At tt they grow from 0.115 dB (code 0 to 1)
 (code 14 to 15), because equal steps of conductance are longer steps of resistance as R_F
 rises. The model's ratio reads about 0.3 dB over the transistors' at the same code, as its
 gain does (tt at the reset code: 14.82 against 14.53 dB in the trim bench of the CI run at
-commit 735c463). The tester's target is therefore taken from the transistors, and the model
+commit 96ac588). The tester's target is therefore taken from the transistors, and the model
 gives only the size of the search's first step, where an offset does not matter.
 
 To check the two formulas we ran the same composed core deck by hand at all sixteen codes,
@@ -221,7 +221,7 @@ patched copy at tt the model bench read a gain of 13.15 dB against the transisto
 (error +0.29 dB), so the model's gain moved by -2.72 dB and the transistors' by -2.71 dB
 (``signoff sim signoff/wilmatch_lna.toml model --corner tt`` on a copy of commit 6a9d0f2 with
 the patch applied). The fault is caught by the noise figure row, which reads 4.78 dB at
-ss_hot against its limit of 4.5 dB (the faults check of the CI run at commit 735c463).
+ss_hot against its limit of 4.5 dB (the faults check of the CI run at commit 96ac588).
 
 Sweeps
 ------

@@ -107,7 +107,7 @@ Pass limits
 The specification asks for a gain of at least 10 dB over the whole band, as 2 v(rf_out) /
 EMF, while the tester measures the ratio of rf_out to rf_in at 2.4 GHz only, and it does so
 at the reset code, before the trim. The lower limit on G_t is therefore built from two parts,
-both from the sign-off run that CI made at commit 735c463:
+both from the sign-off run that CI made at commit 96ac588:
 
 - The offset Δ from the ratio to the specification's gain, the lowest over 0.8 to 2.5 GHz,
   at the reset code. It includes the input match and the fall of the gain across the band:
@@ -129,7 +129,7 @@ test error) to 15.2 dB (ss_cold), so the limit leaves 2.7 dB of room for yield. 
 The upper limit of 16.0 dB is not from the specification. It sits 0.8 dB above the highest
 healthy reading and catches a tap path that has lost its signal. Two floors on the rises
 catch a dead detector: V_a,on - V_a,off at least 1.0 mV (healthy parts at least 2.0 mV in
-the testmode bench of the CI run at commit 735c463) and V_b,on - V_b,off at least 20 mV
+the testmode bench of the CI run at commit 96ac588) and V_b,on - V_b,off at least 20 mV
 (healthy parts at least 45 mV there).
 
 .. list-table::
@@ -156,7 +156,7 @@ fault with R_F's base at half its length is an example. The model's gain at 2.4 
 from 15.86 to 13.15 dB at tt, and the transistors' from 15.57 to 12.86 dB (model bench at tt
 on the patched copy, commit 6a9d0f2). Such a part still passes the tester, while in
 simulation it missed the noise figure at ss_hot (4.78 dB against 4.5 dB, CI at commit
-735c463). The test mode screens gain, not noise.
+96ac588). The test mode screens gain, not noise.
 
 The other signatures below are worked from the circuit and have not been simulated. A core
 with no bias (an open ibp, a stuck start-up) should read a G_t near or below 0 dB. A
@@ -226,7 +226,7 @@ and takes at most three readings:
      - 14.21 dB
      - -0.23 dB
 
-These runs come from the trim bench in the CI run at commit 735c463, which does exactly these
+These runs come from the trim bench in the CI run at commit 96ac588, which does exactly these
 steps on the whole circuit at each corner. With mismatch, ten samples at ff_cold keep a code
 from 3 to 7 and land within -0.45 to +0.07 dB of T; at ss_cold three of ten land 0.51 to 0.60
 dB over T (document datasheet, Gain trim).

@@ -33,9 +33,9 @@ in lna_ctrl to a bank of switched legs beside R_F inside lna_core, and raises R_
 
 ## Results
 
-Every figure below was made by the sign-off run that CI made at commit 735c463 (`.ci/run` on
-a clean clone with an empty HOME, 753 s on 8 cores), which runs `signoff run` on every
-configuration, except where a row names another run. lna_core with its R_F bank, lna_isolator
+Every figure below was made by the sign-off run that CI made at commit 96ac588 (`.ci/run` on
+a clean clone with an empty HOME, 1103 s on 8 cores, 101.4 CPU-minutes), which runs
+`signoff run` on every configuration. lna_core with its R_F bank, lna_isolator
 and lna_bias are drawn and simulated extracted together (Magic, capacitance only; the core's
 and the isolator's fingers joined by `make merged`). lna_buffer and lna_detector are still
 schematics with estimated wire loads, so signoff prints every row as "met on the schematic".
@@ -69,7 +69,7 @@ The gain trim on R_F, with the project's own rows:
 |---|---|---|---|
 | trimmed ratio less the 14.46 dB target | within 0.5 dB | -0.03 dB (code 2) | +0.23 dB (ss_cold, code 0), -0.23 dB (ff_hot, code 15) |
 | the same, ten mismatch samples at ff_cold | within 0.5 dB | | -0.45 to +0.07 dB |
-| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.04 to +0.60 dB, three samples over, pending (run at commit dfdfe02) |
+| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.04 to +0.60 dB, three samples over, pending |
 | S11 over the band at the trimmed code | at most -8 dB | -17.6 dB | -13.1 dB (ff_hot) |
 | noise figure at 2.4 GHz at the trimmed code | at most 4.5 dB | 3.15 dB | 4.13 dB (ss_hot) |
 | S11 at code 0 and at code 15 | at most -8 dB | | -13.1 dB and -10.4 dB (ss_hot) |
@@ -158,6 +158,33 @@ bench in `tb/`. `flow/`
 holds the stock OpenROAD flow's `config.mk` and SDC, the script that runs it into
 `build/flow`, the report that the `flow` bench prints, and `spice.py`, which turns the
 routed netlist into `build/spice/lna_ctrl.spice` of kit cells for the whole-circuit benches.
+
+## CI
+
+`.ci/run` builds everything from source, runs pytest and the Icarus bench, then `signoff run`
+on every configuration, and prints its wall time and the CPU time of everything it ran. The
+run at commit 96ac588 took 1103 s on 8 cores and 101.4 CPU-minutes, within the 150 CPU-minutes
+that a 2-core machine can spend in CI's 120 minutes. Where the benches' time goes, from the
+file times of their run folders in that run (each run is one ngspice thread, so its time
+under the 8-way load is close to its CPU time):
+
+| bench | runs | minutes in all | slowest run | time-out |
+|---|---|---|---|---|
+| trim (five corners, ten samples at ff_cold and ten at ss_cold) | 25 | 39.3 | 157 s | 15 min |
+| testmode | 50 | 17.2 | 27 s | 30 min |
+| detector | 25 | 12.0 | 36 s | 30 min |
+| model | 5 | 7.9 | 105 s | 8 min |
+| startup | 5 | 6.1 | 79 s | 8 min |
+| function | 5 | 3.7 | 50 s | 30 min |
+| p1db | 1 | 2.5 | 147 s | 30 min |
+| op | 15 | 1.7 | 8 s | 30 min |
+| trim_ends | 2 | 1.0 | 33 s | 10 min |
+| every other bench | 57 | 2.7 | 13 s | 30 min |
+
+The rest is the build (the OpenROAD flow, about 2 minutes), the drawn blocks' DRC, LVS and
+extraction, pytest and the planted faults. The testmode and p1db decks simulate the decode
+with its register held in reset, which took testmode from 72 to 17 CPU-minutes at the same
+figures; the trim's samples at two corners are now the largest part.
 
 ## Using it
 
