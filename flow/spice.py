@@ -208,7 +208,7 @@ def outputs(cell, pins):
     return [net for pin, net in pins.items() if net and pin in driven]
 
 
-def hold_register(instances, ports):
+def hold_register(instances, ports, ports_of):
     """The netlist with every flip-flop as a tie cell at its reset output, and every cell that is
     then left without a load removed. Benches that hold rst_n low through a whole run simulate
     this: the decode and the register's output drivers stay, and the flip-flops, the clock tree
@@ -219,6 +219,11 @@ def hold_register(instances, ports):
             held.append((TIE, instance, {HELD_Q[cell]: pins.get("Q")}))
         elif STATE_CELL.search(cell):
             raise NetlistError(f"{instance}: no held state known for {cell}")
+        elif not any(pins.values()):
+            continue
+        elif cell != WIRE and not set(ports_of.get(cell, ())) & set(OUTPUT_PINS):
+            # a cell whose outputs this list does not name would look unloaded and be dropped
+            raise NetlistError(f"{instance}: no known output pin on {cell}")
         else:
             held.append((cell, instance, pins))
 
@@ -309,7 +314,7 @@ def main():
     Path(arguments.output).write_text(text)
     if arguments.held:
         note = "* register held in reset: flip-flops as tie cells at their reset outputs, cells without a load removed"
-        Path(arguments.held).write_text(write_spice(hold_register(instances, PORTS), ports_of, arguments.netlist, note))
+        Path(arguments.held).write_text(write_spice(hold_register(instances, PORTS, ports_of), ports_of, arguments.netlist, note))
 
 
 if __name__ == "__main__":

@@ -246,3 +246,12 @@ def test_held_register_refuses_a_flop_of_unknown_reset_state(tmp_path):
     result, _ = run(tmp_path, text, "--held", str(tmp_path / "held.spice"))
     assert result.returncode != 0
     assert "no held state known" in result.stderr
+
+
+def test_held_register_refuses_a_cell_with_unknown_outputs(tmp_path):
+    text = NETLIST.replace(" sky130_fd_sc_hd__buf_2 spare (.A(tm_en), .X());\n",
+                           " sky130_fd_sc_hd__ha_1 spare (.A(tm_en), .B(tm_sel), .COUT(), .SUM());\n")
+    assert text != NETLIST
+    result, _ = run(tmp_path, text, "--held", str(tmp_path / "held.spice"))
+    assert result.returncode != 0
+    assert "no known output pin" in result.stderr
