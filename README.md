@@ -190,9 +190,10 @@ figures; the trim's samples at two corners are now the largest part.
 
 ```
 make            # netlists in build/xschem, layouts in build/layout, merged extractions in build/merged,
-                # the decode through the flow (build/flow) and its netlist (build/spice/lna_ctrl.spice)
+                # the decode through the flow (build/flow) and its netlists (build/spice/lna_ctrl.spice,
+                # and lna_ctrl_held.spice with the register held in reset)
 make logic      # the Icarus bench of rtl/lna_ctrl.sv
-make flow       # only the flow, about 150 s; make ctrl also writes the netlist (run make without -j)
+make flow       # only the flow, about 140 s, run serially even under make -j; make ctrl also writes the netlists
 make sim        # the main benches at tt, then their rows
 make crossings  # the shortest bench of each block at the crossings of the ranges (outside CI)
 make sweeps     # the model at every corner, 0.1 to 6 GHz: doc/model_*.png and build/sweeps/*.s2p (outside CI)
