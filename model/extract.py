@@ -91,7 +91,12 @@ def core_two_port(folder):
 def bank(folder):
     """R_F and the capacitances that the R_F bank moves with its code, from a core deck's run at
     one code: R_F = -1 / Re(y12), C_f from -y12, C_g from y11 + y12, C_o from y22 + y12."""
-    w_mid, (y11, y12, _, y22), _ = core_two_port(folder)
+    w_mid, y, _ = core_two_port(folder)
+    return bank_values(folder, w_mid, y)
+
+
+def bank_values(folder, w_mid, y):
+    y11, y12, _, y22 = y
     conductance = -y12.real
     if not np.isfinite(conductance) or conductance <= 0:
         raise ExtractError(f"{folder}: R_F has no positive conductance ({conductance!r} S)")
@@ -105,13 +110,14 @@ def bank(folder):
 
 def core(folder, temp_c):
     folder = Path(folder)
-    w_mid, (y11, y12, y21, y22), drive_in = core_two_port(folder)
+    w_mid, y, drive_in = core_two_port(folder)
+    y11, y12, y21, y22 = y
 
     # g_m / (1 + j w tau) through the transconductance y21 - y12
     inverse_g_m = 1 / (y21 - y12)
     g_m = 1 / inverse_g_m.real
     values = {
-        **bank(folder),
+        **bank_values(folder, w_mid, y),
         "g_m": g_m,
         "tau_m": inverse_g_m.imag * g_m / w_mid,
         "g_o": (y22 + y12).real,

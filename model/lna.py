@@ -217,9 +217,9 @@ def _closed_units(code):
 def feedback_resistance(code, r_code0, r_code15):
     """R_F of the trim bank at a code, from the bank's R_F at code 0 and at code 15.
 
-    R1 sits in parallel with four legs, and leg k (closed while bit k is low) is 2^(3-k)
-    resistor units in series with 2^k unit switches, so its conductance is 2^k times leg 0's,
-    switch included. The conductance of R_F is then linear in the code,
+    R1 sits in parallel with four legs, and leg k (closed while bit k is low) is 2^k resistor
+    units in parallel with 2^k unit switches in series with them, so its conductance is 2^k
+    times leg 0's, switch included. The conductance of R_F is then linear in the code,
 
         G(code) = G(15) + (15 - code) g_lsb,   g_lsb = (G(0) - G(15)) / 15,   G = 1 / R_F,
 
@@ -243,7 +243,8 @@ def bank_capacitance(code, c_code0, c_code15):
 
         C(code) = C(15) + (15 - code) (C(0) - C(15)) / 15.
 
-    The legs' poly does not scale with the code, which leaves the deck within 2 fF of this.
+    Each leg's poly scales with its units as well. On the first bank, whose legs were units in
+    series, the deck lay within 2 fF of this at every code.
     """
     closed = _closed_units(code)
     c_code0 = _number("capacitance at code 0", c_code0)
