@@ -17,10 +17,9 @@ T {C_C 1.9 pF, against about 150 fF at the follower gate with its C_GD: at 1 pF 
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=gate}
 
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R1
 L=20
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {R_B 20 kohm: with C_C the high-pass sits near 8 MHz, far below the band} 30 190 0 0 0.3 0.3 {}
@@ -67,8 +66,3 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l13 sig_type=std_logic lab=vss}
-
-C {devices/capa.sym} 1000 200 0 0 {name=C2 m=1 value=60f footprint=1206 device="wire load"}
-T {estimate: isolated p-well to deep n-well junction and wiring at out; goes when drawn} 1030 190 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l14 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l15 sig_type=std_logic lab=vss}
