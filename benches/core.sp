@@ -2,10 +2,10 @@
 .param vdd=1.8
 vdd vdd 0 {vdd}
 
-* bias and buffer from their schematic netlists, which the deck reads itself: listed as cells
-* without a layout they would hold the row to the schematic
+* bias from its schematic and the buffer as extracted (its wire load is gone from the
+* schematic), both read by the deck itself so the row stays on the core alone
 .include build/xschem/lna_bias.spice
-.include build/xschem/lna_buffer.spice
+.include build/merged/lna_buffer.spice
 
 * vdd_lna at the isolator's drop below vdd, one source for the core and one for the buffer
 vlna vdd_lna 0 {vdd-0.37}
