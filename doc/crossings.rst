@@ -138,6 +138,63 @@ Two of the project's own rows miss:
 
 The NF stretch row (3.5 dB) is missed at five of the thirteen corners, worst 4.08 dB.
 
+Mixed corners
+-------------
+
+The process crossings sf (slow NMOS, fast PMOS) and fs (fast NMOS, slow PMOS) matter most to
+the detector, whose squarer is an NMOS and whose mirrors and readout are PMOS. They are the
+four corners ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` of
+``signoff/crossings/crossings.toml``: 1.62 V, -40 C or 85 C, nominal resistors and
+capacitors. Before the buffer and detector were drawn we ran their own benches, testmode and
+the trim there, each with its ten mismatch samples (``signoff sim
+signoff/crossings/crossings.toml buffer detector testmode trim --corner
+sf_cold,sf_hot,fs_cold,fs_hot --samples 10`` at commit e165e47 with the four corners added,
+the buffer and detector as schematics with their wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Buffer gain, nominal (least of 10)
+     - Square law (dB), nominal (worst of 10)
+     - Settling at 50 ns (dB), nominal (worst of 10)
+     - Test-mode error (dB), 10 samples
+     - Trim error (dB), nominal and 10 samples
+   * - sf, -40 C
+     - 0.843 (0.839)
+     - 0.07 (0.32)
+     - 0.012 (0.047)
+     - -0.21 to +0.13
+     - -0.04, -0.29 to +0.06
+   * - sf, 85 C
+     - 0.841 (0.838)
+     - 0.15 (0.17)
+     - 0.006 (0.017)
+     - -0.22 to -0.10
+     - -0.05, -0.14 to +0.04
+   * - fs, -40 C
+     - 0.831 (0.827)
+     - 0.44 (**0.81**)
+     - 0.046 (**0.171**)
+     - **-0.92** to +0.00
+     - -0.08, -0.18 to +0.40
+   * - fs, 85 C
+     - 0.827 (0.824)
+     - 0.20 (0.22)
+     - 0.017 (0.039)
+     - -0.27 to -0.13
+     - +0.03, -0.09 to +0.15
+
+The buffer, the trim and the test-mode row (1.5 dB) hold at all four. The detector does not
+at fs, -40 C: its square law departs by up to 0.81 dB in four of ten samples against the 0.5
+dB of ``detector_law_mismatch``, one sample settles 0.17 dB short at 50 ns against 0.1 dB,
+and the test-mode error spreads over 0.92 dB, the widest of any corner run so far. The trim
+still lands within 0.40 dB there, because the search reads the tap-a and tap-b paths at the
+same code, but the spread leaves it little room. The corner is kept as the row
+``detector_law_mismatch_fs_cold`` of ``signoff/crossings/crossings.toml``, which ``make
+crossings`` runs. tap a reads 1.3 to 3.0 mV, as at the locked corners
+(``detector_tap_a``, pending).
+
 Trim DAC at the crossings
 -------------------------
 
