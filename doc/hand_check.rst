@@ -250,3 +250,33 @@ GHz (``signoff sim ... trim_dac --corner ss_cold --samples 10`` at commit 0ae0fd
 sample stays monotonic. The merged extraction gives each switch's fingers one mismatch draw,
 so this spread is pessimistic. The project's mismatch row for the steps is at tt at 1 MHz,
 and no row judges the 2.4 GHz steps with mismatch.
+
+The buffer and the detector, drawn
+----------------------------------
+
+The buffer's extraction (``signoff extract signoff/lna_buffer.toml lna_buffer`` at commit
+73d5e2c) replaces the 60 fF that its schematic carried on out. The follower sits in its own
+p-well over deep n-well, so the well junction now hangs on out as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Budget (wire load on the schematic)
+     - Extracted
+   * - out (rf_out)
+     - 60 fF
+     - 109 fF to AC grounds: 64 fF to vdd_lna (about 32 fF of it the p-well junction, 269 um²
+       at 0.12 fF/um²), 24 fF to vss, 22 fF to vbn; and 15 fF to the follower's gate, which
+       moves with out
+   * - follower gate
+     - none carried
+     - 24 fF to vss, 9 fF to vdd_lna, and 79 fF to in from C_C's plate fringe, in parallel
+       with C_C
+
+The gate's wiring lowers the coupling divider at every frequency, which is most of what the
+drawn buffer loses: its own bench reads 0.830 at tt and 0.792 at ff_hot against 0.849 and
+0.811 for the schematic without its wire load, and 0.78 is the row. The whole amplifier's gain
+falls by 0.17 dB at tt and 0.19 dB at ff_hot (13.03 dB there, ac bench at tt and ff_hot on the
+merge of that commit). Each extra 80 fF on out costs only about 0.006 of buffer gain at
+ff_hot, so rf_out's strap is not where the margin went.
