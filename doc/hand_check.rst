@@ -277,6 +277,6 @@ p-well over deep n-well, so the well junction now hangs on out as well.
 The gate's wiring lowers the coupling divider at every frequency, which is most of what the
 drawn buffer loses: its own bench reads 0.830 at tt and 0.792 at ff_hot against 0.849 and
 0.811 for the schematic without its wire load, and 0.78 is the row. The whole amplifier's gain
-falls by 0.17 dB at tt and 0.19 dB at ff_hot (13.03 dB there, ac bench at tt and ff_hot on the
-merge of that commit). Each extra 80 fF on out costs only about 0.006 of buffer gain at
+falls by 0.17 dB at tt and 0.19 dB at ff_hot (13.03 dB there; ac bench at tt and ff_hot with the
+buffer extracted and merged, the configuration of commit 050154f). Each extra 80 fF on out costs only about 0.006 of buffer gain at
 ff_hot, so rf_out's strap is not where the margin went.
