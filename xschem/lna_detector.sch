@@ -26,14 +26,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CCB model=cap_mim_m3_1 W=2.8 
 T {same as CCA so that both taps see one divider} 30 -360 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l3 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l4 sig_type=std_logic lab=nb}
-C {devices/capa.sym} 0 -150 0 0 {name=CWA m=1 value=2f footprint=1206 device="wire load"}
-T {rf_in trace to CCA} 30 -160 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 0 -180 0 1 {name=l5 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 0 -120 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 -30 0 0 {name=CWB m=1 value=3f footprint=1206 device="wire load"}
-T {rf_out trace to CCB} 30 -40 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=l7 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 0 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 
 T {tap mux} 400 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=MSA
@@ -112,26 +104,20 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l21 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=l22 sig_type=std_logic lab=sel_b_n}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -140 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 -20 0 0 {name=CWG m=1 value=3f footprint=1206 device="wire load"}
-T {node g between the switches and M1} 430 -30 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 400 -50 0 1 {name=l25 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 400 10 0 1 {name=l26 sig_type=std_logic lab=vss}
 
 T {squarer bias} 900 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=RG
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -500 0 0 {name=RG
 L=54
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {50 kohm, twenty times the reactance of node g at 2.4 GHz, and 2 ns to recharge g after a select change} 930 -560 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 900 -530 0 1 {name=l27 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l28 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 -380 0 0 {name=RD
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -380 0 0 {name=RD
 L=54
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {same as RG so that the dummy gate sits at the same bias} 930 -420 0 0 0.25 0.25 {}
@@ -484,10 +470,9 @@ C {devices/lab_pin.sym} 1240 470 0 1 {name=l87c sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 440 0 1 {name=l88c sig_type=std_logic lab=vss}
 
 T {low-pass and follower} 1400 160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 300 0 0 {name=RL
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 300 0 0 {name=RL
 L=21
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {20 kohm: with the standing current x idles near 0.35 V, so the offset of M1 against M2 stays in the linear range at every corner} 1430 240 0 0 0.25 0.25 {}
@@ -498,10 +483,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 440 0 0 {name=CX model=cap_mim_m3_1 W=4 L
 T {32 fF with RL and the follower gate gives a few ns, which strips 4.8 GHz} 1430 400 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1400 410 0 1 {name=l92 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 560 0 0 {name=CWX m=1 value=5f footprint=1206 device="wire load"}
-T {node x across the mirrors to MSF} 1430 550 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 1400 530 0 1 {name=l94 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1400 590 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MSF
 W=50
 L=0.35
@@ -559,3 +540,40 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l121 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l122 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l123 sig_type=std_logic lab=vdd}
+T {end dummies of the squarer row, gate and source on vss; each shares a drain stripe with M1 or M2, so LVS keeps them} 40 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 580 0 0 {name=MDA
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l130 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 580 0 0 {name=MDB
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 550 0 1 {name=l134 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 140 580 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 610 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 580 0 1 {name=l137 sig_type=std_logic lab=vss}
