@@ -325,11 +325,12 @@ set x [expr {[squarer $x [dict get $squarer w] [dict get $squarer l] \
 set x [expr {[resistor RG $x $bias_res g vg $g_bus] + $gap}]
 set x [expr {[resistor RD $x $bias_res vg gd] + $gap}]
 
-# mirrors: each diode beside its copies in one cell
-set copies [lrepeat [dict get $pmirror1 copies] x]
-set x [expr {[sized MPM1 $pmirror1 pfet_01v8 $x d1 vdd [list d1 {*}$copies] vdd {diode 1}] + $gap}]
+# mirrors: each diode beside its copies in one cell, MPM2 first so that x
+# starts at MPM1
 set copies [lrepeat [dict get $pmirror2 copies] d3]
 set x [expr {[sized MPM2 $pmirror2 pfet_01v8 $x d2 vdd [list d2 {*}$copies] vdd {diode 1}] + $gap}]
+set copies [lrepeat [dict get $pmirror1 copies] x]
+set x [expr {[sized MPM1 $pmirror1 pfet_01v8 $x d1 vdd [list d1 {*}$copies] vdd {diode 1}] + $gap}]
 set copies [lrepeat [dict get $nmirror copies] x]
 set x [expr {[sized MNM3 $nmirror nfet_01v8 $x d3 vss [list d3 {*}$copies] vss {diode 1}] + $gap}]
 set x [expr {[sized MPO $standing_p pfet_01v8 $x pb vdd x vdd] + $gap}]
@@ -353,6 +354,7 @@ set x [expr {[sized MPB $reference_p pfet_01v8 $x pb vdd pb vdd {diode 1}] + $ga
 set x [expr {[sized MPU $pullup_p pfet_01v8 $x det_en vdd pb vdd] + $gap}]
 set x [expr {[sized MEN $enable_n nfet_01v8 $x det_en nb1 pb vss] + $gap}]
 set x [expr {[sized MB1 $reference_n nfet_01v8 $x vdn vss nb1 vss {source above}] + $gap}]
+
 set east $x
 
 # Channels: one metal3 bus a net on each side of the row, and the local buses
@@ -365,10 +367,11 @@ foreach item [concat $pins $drops] {
         set top [expr {max($top, $side)}]
     }
 }
-set top [expr {$top + 1.5}]
+set top [expr {$top + 1.0}]
 set bottom [expr {$row_base - 1.5}]
 
-set order(above) {}
+# x, the filter node, takes the track nearest the row with a spare one beside it
+set order(above) {x spare}
 set order(below) {}
 set locals {}
 foreach item [concat $pins $drops] {
@@ -421,7 +424,9 @@ foreach item $drops {
 set buses {}
 foreach side {above below} {
     foreach net $order($side) {
-        lappend buses [list $net $side]
+        if {$net ne "spare"} {
+            lappend buses [list $net $side]
+        }
     }
 }
 foreach item [concat $buses $locals] {
