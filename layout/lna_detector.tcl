@@ -140,8 +140,17 @@ proc mos_row {name type x w l nf gate source devices body {options {}}} {
     if {$count > 1 && $l < 0.33} {
         error "$name: short fingers put every other gate pad at the bottom"
     }
+    # metal1 only on the 40 % of each stripe that meets its via, so neighbouring
+    # stripes face each other on local interconnect alone; the generator's
+    # source stripes are the even ones
+    set up {}
+    foreach side [list $source_side $drain_side] {
+        lappend up [expr {$side eq "above" || ([string is double $side] && $side > $base + $w / 2.0)}]
+    }
+    if {$nf % 2 == 1} {set up [lreverse $up]}
+    lassign [lmap value $up {if {$value} {string cat +40} else {string cat -40}}] even odd
     set size [place $name sky130_fd_pr__$type 0 0 w $w l $l nf $count \
-                  guard 1 botc 0 viagb 100]
+                  guard 1 botc 0 viagb 100 viasrc $even viadrn $odd]
     set width [lindex $size 0]
     set xc [expr {$x + $width / 2.0}]
     set yc [expr {$base + [foot $type] + $w / 2.0}]
