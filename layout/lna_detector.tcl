@@ -10,19 +10,19 @@ load lna_detector -force
 # of w/nf; copies are a mirror's outputs. Every position below follows from these.
 set tap_cap {w 2.8 l 2.8}
 set filter_cap {w 4 l 4}
-set tap_switch {w 2 l 0.15 nf 1}
+set tap_switch {w 3 l 0.15 nf 1}
 set tap_ground {w 1 l 0.15 nf 1}
-set squarer {w 2 l 0.15 nf 1}
+set squarer {w 2 l 0.25 nf 1}
 set pmirror1 {w 40 l 1 nf 4 copies 3}
 set pmirror2 {w 40 l 1 nf 4 copies 1}
 set nmirror {w 20 l 1 nf 2 copies 3}
-set gate_bias_n {w 5 l 0.15 nf 1}
+set gate_bias_n {w 5 l 0.25 nf 1}
 set gate_bias_p {w 10 l 0.5 nf 1}
 set reference_p {w 10 l 0.5 nf 1}
 set reference_n {w 5 l 0.5 nf 1}
 set enable_n {w 2 l 0.15 nf 1}
 set pullup_p {w 1 l 0.15 nf 1}
-set standing_p {w 7 l 0.5 nf 1}
+set standing_p {w 4.4 l 0.5 nf 1}
 set follower {w 50 l 0.35 nf 5}
 set follower_source {w 10 l 0.5 nf 1 copies 8}
 
@@ -30,7 +30,7 @@ set follower_source {w 10 l 0.5 nf 1 copies 8}
 # segments * (l + 0.13) - 4.29 um for segments of length l, which the
 # isolator's R1 shows too.
 set bias_res {l 54 segments 5}
-set load_res {l 21 segments 3}
+set load_res {l 43 segments 5}
 
 # Floor plan
 set gap 1.5
