@@ -47,3 +47,26 @@ The row is still missed at ss_cold as printed (0.101 dB). The layout has no furt
 this size, so the remaining margin has to come from the circuit (the mirror nodes' time
 constant, or RL with CX) or from a finer reading in the bench, and neither is part of the
 layout.
+
+Resized detector
+----------------
+
+The detector resized for the test-mode spread (commit 3379ebb: squarer and MNG at L 0.25 um,
+tap switches at 3 um, RL at 41 kohm, MPO at 4.4 um) doubles RL, and with it the filter's time
+constant. Drawn at those sizes (commit d12985f), ``signoff run signoff/lna_detector.toml``
+printed these settling errors, against ``signoff sim`` of the schematic at the two slow
+corners:
+
+=========  =========  =========
+corner     schematic  extracted
+=========  =========  =========
+tt         not run    0.090
+ff_cold    not run    0.028
+ff_hot     not run    0.082
+ss_cold    0.083      0.152
+ss_hot     0.124      0.204
+=========  =========  =========
+
+The schematic already misses the row at ss_hot, so the row now needs a circuit change before
+the layout can meet it, such as taking back RL's increase or making CX smaller in
+proportion. The layout keeps the x and mirror-node wiring as above.
