@@ -9,12 +9,12 @@ load lna_detector -force
 # Sizes. w is a device's whole width as in the schematic, drawn as nf fingers
 # of w/nf; copies are a mirror's outputs. Every position below follows from these.
 set tap_cap {w 2.8 l 2.8}
-set filter_cap {w 4 l 4}
+set filter_cap {w 2.8 l 2.8}
 set tap_switch {w 3 l 0.15 nf 1}
 set tap_ground {w 1 l 0.15 nf 1}
 set squarer {w 2 l 0.25 nf 1}
-set pmirror1 {w 40 l 1 nf 4 copies 3}
-set pmirror2 {w 40 l 1 nf 4 copies 1}
+set pmirror1 {w 20 l 0.5 nf 2 copies 3}
+set pmirror2 {w 20 l 0.5 nf 2 copies 1}
 set nmirror {w 20 l 1 nf 2 copies 3}
 set gate_bias_n {w 5 l 0.25 nf 1}
 set gate_bias_p {w 10 l 0.5 nf 1}
@@ -22,7 +22,7 @@ set reference_p {w 10 l 0.5 nf 1}
 set reference_n {w 5 l 0.5 nf 1}
 set enable_n {w 2 l 0.15 nf 1}
 set pullup_p {w 1 l 0.15 nf 1}
-set standing_p {w 4.4 l 0.5 nf 1}
+set standing_p {w 3.6 l 0.5 nf 1}
 set follower {w 50 l 0.35 nf 5}
 set follower_source {w 10 l 0.5 nf 1 copies 8}
 
