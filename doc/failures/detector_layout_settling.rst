@@ -70,3 +70,10 @@ ss_hot     0.124      0.204
 The schematic already misses the row at ss_hot, so the row now needs a circuit change before
 the layout can meet it, such as taking back RL's increase or making CX smaller in
 proportion. The layout keeps the x and mirror-node wiring as above.
+
+The third sizing (commit 5d9e488: PMOS mirrors at W 20, L 0.5 um, CX at 16 fF, MPO at
+3.6 um) gives the mirror nodes a quarter of their gate and halves CX. Drawn at those sizes
+(commit 28232e3), with the mirrors in two fingers of 10 um each, d1 carries 14.8 fF of
+wiring and x 23.0 fF, and ``signoff sim signoff/wilmatch_lna.toml detector --corner
+ss_cold,ss_hot --samples 0`` meets the settling row: 0.012 dB at ss_cold and 0 at ss_hot.
+``signoff run signoff/lna_detector.toml`` prints at most 0.012 dB over the five corners.
