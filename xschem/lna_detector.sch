@@ -26,18 +26,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CCB model=cap_mim_m3_1 W=2.8 
 T {same as CCA so that both taps see one divider} 30 -360 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l3 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l4 sig_type=std_logic lab=nb}
-C {devices/capa.sym} 0 -150 0 0 {name=CWA m=1 value=2f footprint=1206 device="wire load"}
-T {rf_in trace to CCA} 30 -160 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 0 -180 0 1 {name=l5 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 0 -120 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 -30 0 0 {name=CWB m=1 value=3f footprint=1206 device="wire load"}
-T {rf_out trace to CCB} 30 -40 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=l7 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 0 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 
 T {tap mux} 400 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=MSA
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -50,7 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {low-V_T 2 um: its source sits at the squarer's V_GS, where a regular device keeps almost no overdrive at ss, -40 C and 1.62 V} 440 -560 0 0 0.25 0.25 {}
+T {low-V_T 3 um: its source sits at the squarer's V_GS, where a regular device keeps almost no overdrive at ss, -40 C and 1.62 V. 3 um against 2 um narrows the spread of the tap-b path at ss_cold; wider costs the tap-a reading through its channel capacitance} 440 -560 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l9 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l10 sig_type=std_logic lab=sel_a}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l11 sig_type=std_logic lab=g}
@@ -75,7 +67,7 @@ C {devices/lab_pin.sym} 380 -380 0 0 {name=l14 sig_type=std_logic lab=sel_a_n}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -260 0 0 {name=MSB
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -112,26 +104,20 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l21 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=l22 sig_type=std_logic lab=sel_b_n}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -140 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 -20 0 0 {name=CWG m=1 value=3f footprint=1206 device="wire load"}
-T {node g between the switches and M1} 430 -30 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 400 -50 0 1 {name=l25 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 400 10 0 1 {name=l26 sig_type=std_logic lab=vss}
 
 T {squarer bias} 900 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=RG
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -500 0 0 {name=RG
 L=54
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {50 kohm, twenty times the reactance of node g at 2.4 GHz, and 2 ns to recharge g after a select change} 930 -560 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 900 -530 0 1 {name=l27 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l28 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 -380 0 0 {name=RD
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -380 0 0 {name=RD
 L=54
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {same as RG so that the dummy gate sits at the same bias} 930 -420 0 0 0.25 0.25 {}
@@ -140,7 +126,7 @@ C {devices/lab_pin.sym} 900 -350 0 1 {name=l31 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 880 -380 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -260 0 0 {name=MNG
 W=5
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,7 +138,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {5 um at 25 uA, so M1 and M2 (2 um) idle at 10 uA with the same current density} 940 -300 0 0 0.25 0.25 {}
+T {5 um at 25 uA, so M1 and M2 (2 um) share its current density; L 0.25 um as theirs, because at 0.15 um the drain-induced shift left M1 a sixth of this current at ss_cold} 940 -300 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 920 -290 0 1 {name=l33 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 880 -260 0 0 {name=l34 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -258,7 +244,7 @@ C {devices/lab_pin.sym} 1420 -140 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {squarer and dummy} 0 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,14 +256,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {low-V_T 2 um at 10 uA: moderate inversion, a small gate keeps 0.57 of the tap swing on g, and its low gate level leaves the switches their overdrive} 40 240 0 0 0.25 0.25 {}
+T {low-V_T 2 um: moderate inversion, a small gate keeps most of the tap swing on g, and its low gate level leaves the switches their overdrive. L 0.25 um: less drain-induced shift, so its current follows MNG more closely over the corners, and the offset against M2 holds x in range (at 0.15 um the test-mode error spread over 0.97 dB)} 40 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l58 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M2
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -297,8 +283,8 @@ C {devices/lab_pin.sym} 20 440 0 1 {name=l64 sig_type=std_logic lab=vss}
 
 T {difference mirrors} 400 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPD1
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,14 +296,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {L 1 for little channel-length error, and its gate area shorts the 2.4 GHz current of M1} 440 240 0 0 0.25 0.25 {}
+T {W 20, L 0.5 um: a quarter of the gate that W 40, L 1 um had, so d1 settles within the reading at ss_hot, where M1 runs at a few uA; the gate still shorts the 2.4 GHz current of M1} 440 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l66 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l67 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=MPM1A
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,8 +321,8 @@ C {devices/lab_pin.sym} 380 440 0 0 {name=l70 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l71 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 560 440 0 0 {name=MPM1B
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,8 +339,8 @@ C {devices/lab_pin.sym} 540 440 0 0 {name=l70b sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 580 470 0 1 {name=l71b sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 580 440 0 1 {name=l72b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=MPM1C
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,8 +357,8 @@ C {devices/lab_pin.sym} 700 440 0 0 {name=l70c sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 740 470 0 1 {name=l71c sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 740 440 0 1 {name=l72c sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 580 0 0 {name=MPD2
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,8 +376,8 @@ C {devices/lab_pin.sym} 380 580 0 0 {name=l74 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 420 610 0 1 {name=l75 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 420 580 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MPM2
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,24 +470,19 @@ C {devices/lab_pin.sym} 1240 470 0 1 {name=l87c sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 440 0 1 {name=l88c sig_type=std_logic lab=vss}
 
 T {low-pass and follower} 1400 160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 300 0 0 {name=RL
-W=0.35
-L=21
-model=res_high_po
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 300 0 0 {name=RL
+L=43
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {20 kohm: with the standing current x idles near 0.35 V, so the offset of M1 against M2 stays in the linear range at every corner} 1430 240 0 0 0.25 0.25 {}
+T {41 kohm: restores the tap-a reading that the longer squarer and the wider switches took; the smaller offset of M1 against M2 keeps x above the sink's triode edge at every corner} 1430 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1400 270 0 1 {name=l89 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 440 0 0 {name=CX model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {32 fF with RL and the follower gate gives a few ns, which strips 4.8 GHz} 1430 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 440 0 0 {name=CX model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+T {16 fF: with 41 kohm the same few ns as 32 fF had with 20 kohm, which strips 4.8 GHz} 1430 400 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1400 410 0 1 {name=l92 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 560 0 0 {name=CWX m=1 value=5f footprint=1206 device="wire load"}
-T {node x across the mirrors to MSF} 1430 550 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 1400 530 0 1 {name=l94 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1400 590 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MSF
 W=50
 L=0.35
@@ -541,7 +522,7 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l101 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l102 sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MPO
-W=7
+W=3.6
 L=0.5
 nf=1
 mult=1
@@ -554,8 +535,45 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {standing 17 uA into x, so x idles near 0.35 V and either sign of squarer offset stays linear} 1840 590 0 0 0.25 0.25 {}
+T {standing 9 uA into x at tt, so x idles near 0.36 V and either sign of squarer offset stays within the follower's range at 1.62 V} 1840 590 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l121 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l122 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l123 sig_type=std_logic lab=vdd}
+T {end dummies of the squarer row, gate and source on vss; each shares a drain stripe with M1 or M2, so LVS keeps them} 40 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 580 0 0 {name=MDA
+W=2
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l130 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 580 0 0 {name=MDB
+W=2
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 550 0 1 {name=l134 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 140 580 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 610 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 580 0 1 {name=l137 sig_type=std_logic lab=vss}
