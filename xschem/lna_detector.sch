@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 0 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 
 T {tap mux} 400 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=MSA
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -50,7 +50,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {low-V_T 2 um: its source sits at the squarer's V_GS, where a regular device keeps almost no overdrive at ss, -40 C and 1.62 V} 440 -560 0 0 0.25 0.25 {}
+T {low-V_T 3 um: its source sits at the squarer's V_GS, where a regular device keeps almost no overdrive at ss, -40 C and 1.62 V. 3 um against 2 um narrows the spread of the tap-b path at ss_cold; wider costs the tap-a reading through its channel capacitance} 440 -560 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l9 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l10 sig_type=std_logic lab=sel_a}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l11 sig_type=std_logic lab=g}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 -380 0 0 {name=l14 sig_type=std_logic lab=sel_a_n}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -260 0 0 {name=MSB
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 900 -350 0 1 {name=l31 sig_type=std_logic lab=gd}
 C {devices/lab_pin.sym} 880 -380 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -260 0 0 {name=MNG
 W=5
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,7 +152,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {5 um at 25 uA, so M1 and M2 (2 um) idle at 10 uA with the same current density} 940 -300 0 0 0.25 0.25 {}
+T {5 um at 25 uA, so M1 and M2 (2 um) share its current density; L 0.25 um as theirs, because at 0.15 um the drain-induced shift left M1 a sixth of this current at ss_cold} 940 -300 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 920 -290 0 1 {name=l33 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 880 -260 0 0 {name=l34 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1420 -140 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {squarer and dummy} 0 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,14 +270,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {low-V_T 2 um at 10 uA: moderate inversion, a small gate keeps 0.57 of the tap swing on g, and its low gate level leaves the switches their overdrive} 40 240 0 0 0.25 0.25 {}
+T {low-V_T 2 um: moderate inversion, a small gate keeps most of the tap swing on g, and its low gate level leaves the switches their overdrive. L 0.25 um: less drain-induced shift, so its current follows MNG more closely over the corners, and the offset against M2 holds x in range (at 0.15 um the test-mode error spread over 0.97 dB)} 40 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l58 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M2
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -486,11 +486,11 @@ C {devices/lab_pin.sym} 1240 440 0 1 {name=l88c sig_type=std_logic lab=vss}
 T {low-pass and follower} 1400 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 300 0 0 {name=RL
 W=0.35
-L=21
+L=43
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {20 kohm: with the standing current x idles near 0.35 V, so the offset of M1 against M2 stays in the linear range at every corner} 1430 240 0 0 0.25 0.25 {}
+T {41 kohm: restores the tap-a reading that the longer squarer and the wider switches took; the smaller offset of M1 against M2 keeps x above the sink's triode edge at every corner} 1430 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1400 270 0 1 {name=l89 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l91 sig_type=std_logic lab=vss}
@@ -541,7 +541,7 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l101 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l102 sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MPO
-W=7
+W=4.4
 L=0.5
 nf=1
 mult=1
@@ -554,7 +554,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {standing 17 uA into x, so x idles near 0.35 V and either sign of squarer offset stays linear} 1840 590 0 0 0.25 0.25 {}
+T {standing 11 uA into x at tt, so x idles near 0.45 V and either sign of squarer offset stays linear} 1840 590 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l121 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l122 sig_type=std_logic lab=x}
