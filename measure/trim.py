@@ -21,11 +21,12 @@ MAX_READINGS = 3
 # against that ratio, and the model's step a code at tt, from which the first step is taken.
 # The target sits midway between the highest ratio at code 0 (ss_cold, 14.691 dB) and the
 # lowest at code 15 (ff_hot, 14.230 dB), from the trim and trim_ends benches at the five
-# corners. The error is the mean of testmode's gain_error_db at the reset code over the five
-# corners (-0.183, -0.221, -0.230, -0.191 and -0.154 dB), and the step the model bench's at
-# tt. All three come from signoff sim runs with the core extracted at commit 0ae0fdb.
+# corners, and the step is the model bench's at tt, both from signoff sim runs with the core
+# extracted at commit 0ae0fdb. The error is the mean of testmode's gain_error_db at the reset
+# code over ten mismatch samples at each of the five corners (-0.476 to -0.065 dB), from
+# signoff sim testmode --samples 10 on the detector of commit 3379ebb.
 TARGET_DB = 14.46
-MEAN_READING_ERROR_DB = -0.196
+MEAN_READING_ERROR_DB = -0.205
 FIRST_STEP_DB_PER_CODE = 0.126
 
 
