@@ -297,8 +297,8 @@ C {devices/lab_pin.sym} 20 440 0 1 {name=l64 sig_type=std_logic lab=vss}
 
 T {difference mirrors} 400 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPD1
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,14 +310,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {L 1 for little channel-length error, and its gate area shorts the 2.4 GHz current of M1} 440 240 0 0 0.25 0.25 {}
+T {W 20, L 0.5 um: a quarter of the gate that W 40, L 1 um had, so d1 settles within the reading at ss_hot, where M1 runs at a few uA; the gate still shorts the 2.4 GHz current of M1} 440 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l66 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l67 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=MPM1A
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,8 +335,8 @@ C {devices/lab_pin.sym} 380 440 0 0 {name=l70 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l71 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 560 440 0 0 {name=MPM1B
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,8 +353,8 @@ C {devices/lab_pin.sym} 540 440 0 0 {name=l70b sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 580 470 0 1 {name=l71b sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 580 440 0 1 {name=l72b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=MPM1C
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,8 +371,8 @@ C {devices/lab_pin.sym} 700 440 0 0 {name=l70c sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 740 470 0 1 {name=l71c sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 740 440 0 1 {name=l72c sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 580 0 0 {name=MPD2
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,8 +390,8 @@ C {devices/lab_pin.sym} 380 580 0 0 {name=l74 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 420 610 0 1 {name=l75 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 420 580 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MPM2
-W=40
-L=1
+W=20
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -494,8 +494,8 @@ T {41 kohm: restores the tap-a reading that the longer squarer and the wider swi
 C {devices/lab_pin.sym} 1400 270 0 1 {name=l89 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 440 0 0 {name=CX model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {32 fF with RL and the follower gate gives a few ns, which strips 4.8 GHz} 1430 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 440 0 0 {name=CX model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+T {16 fF: with 41 kohm the same few ns as 32 fF had with 20 kohm, which strips 4.8 GHz} 1430 400 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1400 410 0 1 {name=l92 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1400 560 0 0 {name=CWX m=1 value=5f footprint=1206 device="wire load"}
@@ -541,7 +541,7 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l101 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l102 sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MPO
-W=4.4
+W=3.6
 L=0.5
 nf=1
 mult=1
@@ -554,7 +554,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {standing 11 uA into x at tt, so x idles near 0.45 V and either sign of squarer offset stays linear} 1840 590 0 0 0.25 0.25 {}
+T {standing 9 uA into x at tt, so x idles near 0.36 V and either sign of squarer offset stays within the follower's range at 1.62 V} 1840 590 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l121 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l122 sig_type=std_logic lab=x}

@@ -12,7 +12,7 @@ reading at ff_hot to 1.22 mV (detector bench, ff_hot, no mismatch), which no loa
 x's range could restore, so 3 um was taken.
 
 Run: ``signoff sim signoff/wilmatch_lna.toml testmode --samples 10 -j 2`` on the schematic
-of the commit that carries these sizes.
+of commit 3379ebb.
 
 Result: the error runs from -0.476 dB (ss_cold sample 2) to -0.065 dB (ff_cold sample 4)
 about a mean of -0.205 dB, so every sample lies within 0.28 dB of the mean (-0.271 and

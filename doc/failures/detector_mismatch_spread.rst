@@ -89,10 +89,14 @@ M1, M2 and MNG went from L 0.15 um to 0.25 um at the same widths. M1 now copies 
 MNG's current at ss_cold and 0.36 of it at ff_cold (0.17 and 0.56 before), and the larger gate
 lowers the offset of M1 against M2, so x stays clear of the sink's triode edge. The tap
 switches went from W 2 to 3 um, which narrows the spread of the tap-b path at ss_cold. Both
-changes load g and lower the tap-a reading, so RL went from 20 to 41 kohm (L 21 to 43 um),
-and MPO from W 7 to 4.4 um keeps x at rest near 0.45 V at tt.
+changes load g and lower the tap-a reading, so RL went from 20 to 41 kohm (L 21 to 43 um).
 
-With these sizes the error runs from -0.476 dB (ss_cold sample 2) to -0.065 dB (ff_cold
-sample 4) about a mean of -0.205 dB, within 0.28 dB of the mean in all 50 samples (same
-testmode command, second attempt). The attempts and their figures are recorded in "Test-mode
-spread, attempt 1" and "attempt 2".
+The larger load cost the detector bench its settling and its law under mismatch at ss_hot,
+so MPO went from W 7 to 3.6 um (x rests near 0.36 V at tt), CX from 32 to 16 fF, and the
+PMOS mirrors from W 40, L 1 um to W 20, L 0.5 um, whose gate area on d1 had set the slowest
+pole of a reading.
+
+With these sizes the error runs from -0.550 dB (ss_cold sample 2) to -0.063 dB (ff_cold
+sample 4) about a mean of -0.232 dB, within 0.32 dB of the mean in all 50 samples (same
+testmode command, third attempt). The three attempts and their figures are recorded in
+"Test-mode spread, attempt 1" to "attempt 3".
