@@ -23,10 +23,10 @@ MAX_READINGS = 3
 # lowest at code 15 (ff_hot, 14.230 dB), from the trim and trim_ends benches at the five
 # corners, and the step is the model bench's at tt, both from signoff sim runs with the core
 # extracted at commit 0ae0fdb. The error is the mean of testmode's gain_error_db at the reset
-# code over ten mismatch samples at each of the five corners (-0.476 to -0.065 dB), from
-# signoff sim testmode --samples 10 on the detector of commit 3379ebb.
+# code over ten mismatch samples at each of the five corners (-0.550 to -0.063 dB), from
+# signoff sim testmode --samples 10 on the detector of commit 5d9e488.
 TARGET_DB = 14.46
-MEAN_READING_ERROR_DB = -0.205
+MEAN_READING_ERROR_DB = -0.232
 FIRST_STEP_DB_PER_CODE = 0.126
 
 
