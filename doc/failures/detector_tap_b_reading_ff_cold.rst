@@ -1,12 +1,12 @@
 Tap-b reading blind to the trim code at ff_cold
 ===============================================
 
-With the detector resized for its matching, the trim's mismatch row at ff_cold misses in two
+With the detector resized for its matching, the trim's mismatch row at ff_cold misses in three
 of ten samples (``signoff sim signoff/wilmatch_lna.toml trim --corner ff_cold --samples 10
--j 2`` at commit 7473790). Samples 3 and 7 end at code 15, 1.39 and 1.29 dB over the target;
-the other eight end from -0.18 to +0.03 dB, and the nominal run at +0.003 dB.
+-j 2`` at commit 7473790). Samples 3, 7 and 10 end at code 15, 1.39, 1.29 and 1.37 dB over the
+target; the other seven end from -0.18 to +0.03 dB, and the nominal run at +0.003 dB.
 
-In both samples the tap-b tone-on reading is the same at codes 3, 6 and 15 to within 10 uV
+In samples 3 and 7 the tap-b tone-on reading is the same at codes 3, 6 and 15 to within 10 uV
 (1.01062 V in sample 3, 1.27839 V in sample 7), while the tap-a readings move with the code.
 G_t then rises only by what the tap-a reading loses, so each step reads far smaller than the
 model's, and the secant walks the search to the top code. In sample 2 the same reading rises
@@ -16,7 +16,7 @@ Cause
 -----
 
 Not found. A reading that holds to 10 uV while rf_out's tone grows points at a stage that
-limits, not one that compresses; which stage does so in these two samples has not been
+limits, not one that compresses; which stage does so in these samples has not been
 traced. The testmode bench at ff_cold reads every sample within 0.14 dB of the others, but
 its samples are other parts (the draws follow the order of the netlist, see 'Test-mode error
 spread by the detector's mismatch').
