@@ -19,15 +19,14 @@ MAX_READINGS = 3
 
 # Target of the tester's ratio |V(rf_out)/V(rf_in)| at 2.4 GHz, the mean error of a reading
 # against that ratio, and the model's step a code at tt, from which the first step is taken.
-# The target sits midway between the highest ratio at code 0 (ss_cold, 14.691 dB) and the
-# lowest at code 15 (ff_hot, 14.230 dB), from the trim and trim_ends benches at the five
-# corners, and the step is the model bench's at tt, both from signoff sim runs with the core
-# extracted at commit 0ae0fdb. The error is the mean of testmode's gain_error_db at the reset
-# code over ten mismatch samples at each of the five corners (-0.550 to -0.063 dB), from
-# signoff sim testmode --samples 10 on the detector of commit 5d9e488.
-TARGET_DB = 14.46
-MEAN_READING_ERROR_DB = -0.232
-FIRST_STEP_DB_PER_CODE = 0.126
+# The target sits midway between the highest ratio at code 0 (ss_cold, 14.507 dB) and the
+# lowest at code 15 (ff_hot, 14.007 dB), from the trim_ends bench at the five corners. The
+# error is the mean of testmode's gain_error_db at the reset code over ten mismatch samples
+# at each of the five corners (-0.150 to +0.189 dB), and the step is the model bench's at tt.
+# All three come from signoff sim runs at commit b1ac1ea, with every block extracted.
+TARGET_DB = 14.26
+MEAN_READING_ERROR_DB = 0.057
+FIRST_STEP_DB_PER_CODE = 0.124
 
 
 class SearchError(ValueError):
