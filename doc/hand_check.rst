@@ -280,3 +280,83 @@ drawn buffer loses: its own bench reads 0.830 at tt and 0.792 at ff_hot against 
 falls by 0.17 dB at tt and 0.19 dB at ff_hot (13.03 dB there; ac bench at tt and ff_hot with the
 buffer extracted and merged, the configuration of commit 050154f). Each extra 80 fF on out costs only about 0.006 of buffer gain at
 ff_hot, so rf_out's strap is not where the margin went.
+
+The detector's extraction (``signoff extract signoff/lna_detector.toml lna_detector`` at
+commit 28232e3) replaces its four wire loads. Tap a is drawn on CCA's top plate, so the tap-a
+wire is the plate itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Budget (wire load on the schematic)
+     - Extracted wiring
+   * - a (rf_in)
+     - 2 fF, within the 20 fF of tap that rf_in may carry
+     - 1.2 fF (0.25 fF to vss, 0.96 fF across CCA to na), so rf_in carries CCA's 15.7 fF
+       and 1.2 fF, 16.9 fF in all
+   * - b (rf_out)
+     - 3 fF
+     - 1.2 fF
+   * - squarer gate g
+     - 3 fF
+     - 5.4 fF
+   * - na, nb (the switches' side of CCA and CCB)
+     - none carried
+     - 3.5 and 3.6 fF
+   * - x (the load)
+     - 5 fF
+     - 23.0 fF
+
+Every femtofarad on na, nb and g divides the tone against the 16 fF tap capacitors, so the
+drawn paths lose more than the schematic's. The testmode bench prints each path's loss at
+2.4 GHz from its node to g (``signoff sim signoff/wilmatch_lna.toml testmode --samples 0``
+at commit b1ac1ea, every block extracted, and the same with ``--schematic``, where the buffer
+and detector carry no wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Path a, schematic (dB)
+     - Path a, extracted (dB)
+     - Path b, schematic (dB)
+     - Path b, extracted (dB)
+     - Test-mode error, schematic and extracted (dB)
+   * - tt
+     - -5.15
+     - -6.98
+     - -5.19
+     - -6.76
+     - -0.35, +0.06
+   * - ss_hot
+     - -4.71
+     - -6.55
+     - -4.79
+     - -6.26
+     - -0.46, +0.11
+   * - ss_cold
+     - -4.73
+     - -6.50
+     - -4.74
+     - -6.22
+     - -0.58, -0.09
+   * - ff_cold
+     - -5.67
+     - -7.55
+     - -5.69
+     - -7.39
+     - -0.26, +0.01
+   * - ff_hot
+     - -5.61
+     - -7.58
+     - -5.72
+     - -7.44
+     - -0.29, +0.10
+
+Drawn, each path loses about 1.8 dB more, and path a 0.15 to 0.29 dB more than path b: with
+tap a selected, rf_out still reaches g through the grounded nb and the open MSB's
+capacitance. The difference raises the detector's ratio, which is why the test-mode error
+moves up by 0.3 to 0.5 dB once extracted. It is the same in every part, so the trim subtracts
+it with the mean reading error, which is taken from the extracted run. The tap-a reading
+falls with the path, from 7.3 to 3.6 mV at tt at the testmode bench's -25 dBm.
