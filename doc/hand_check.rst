@@ -356,7 +356,7 @@ and detector carry no wire loads):
 
 Drawn, each path loses about 1.8 dB more, and path a 0.14 to 0.29 dB more than path b: with
 tap a selected, rf_out still reaches g through the grounded nb and the open MSB's
-capacitance. The difference raises the detector's ratio by twice as much in dB, and the
+capacitance. The difference raises the detector's ratio by as much, and the
 test-mode error moves up by 0.27 to 0.57 dB once extracted; the rest of that move was not
 split into its parts. It is much the same in every part, so the trim subtracts it with the
 mean reading error, which is taken from the extracted run. The tap-a reading
