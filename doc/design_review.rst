@@ -8,8 +8,9 @@ plan was fixed. A second reading of the plan and the specification added case S1
 first circuit, runs of the landed benches found F1 to F4, and a reading of the plan for the
 fifth corner and the drawn core found D1 to D5. A reading of the plan for the bias trim
 found T1 to T4, and the trim's own runs found T5 and T6. The bias trim was then replaced by a
-trim of R_F, whose plan was read the same way and gave U1 to U5. Each row names the run or
-test that now covers the case.
+trim of R_F, whose plan was read the same way and gave U1 to U5. Drawing the buffer and
+the detector, and the runs at the mixed corners before it, found V1 to V6. Each row names
+the run or test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +274,49 @@ test that now covers the case.
      - Legs closed by t_n: R_F and the ratio rise with the code, and the bank is highest at
        1111.
      - ``trim_monotonic``, which fails on a falling step at 1 MHz or at 2.4 GHz.
+   * - V1
+     - At fast NMOS and slow PMOS, 1.62 V, -40 C (a mixed corner, outside the five) the
+       detector's square law departs by up to 0.81 dB with mismatch and the test-mode error
+       spreads over 0.92 dB.
+     - Serious
+     - The detector's resize of V2. The case is a row of the crossings file.
+     - ``detector_law_mismatch_fs_cold`` in ``make crossings``.
+   * - V2
+     - The test-mode error spreads from -0.67 to +0.30 dB with mismatch: at ff_cold the
+       squarer's offset pulls x onto the NMOS sink's triode edge, and at ss_cold the short
+       squarer copies its bias diode poorly, so its current and its law vary from part to
+       part.
+     - Serious
+     - Squarer, dummy and bias diode at L 0.25 um, tap switches at W 3 um, RL at 41 kohm,
+       with MPO, CX and the PMOS mirrors resized to keep x's range and the settling.
+     - the testmode row's ten samples at every corner; ``trim_error_mismatch`` and
+       ``trim_error_mismatch_ss_cold``.
+   * - V3
+     - Doubling RL for the tap-a reading doubles the load's time constant, and the reading
+       settles 0.13 dB short at 50 ns at ss_hot.
+     - Moderate
+     - CX halved and the PMOS mirrors at a quarter of their gate area.
+     - ``detector_settle`` at every corner.
+   * - V4
+     - Tap paths wired unequally in the first floor plan of the detector give a ratio error
+       of 0.64 to 0.75 dB that LVS cannot see.
+     - Serious
+     - Two identical tap cells, each bottom-plate bus on its own plate, and g on a short bus
+       of its own.
+     - the square-law row of the detector's own configuration, extracted.
+   * - V5
+     - The drawn buffer's gate wiring lowers its coupling divider, so its gain at ff_hot falls
+       from 0.811 to 0.792 against 0.78.
+     - Moderate
+     - Accepted with 0.012 of margin; rf_out's own capacitance costs little (0.006 for 80
+       fF).
+     - ``buffer_gain`` at every corner and the buffer's own configuration; the planted
+       fault ``buffer_out_detour``.
+   * - V6
+     - Drawn, tap a loses 0.14 to 0.29 dB more than tap b, and the test-mode error's mean
+       moves by about +0.3 dB, so a trim constant taken on the schematic lands parts off
+       target.
+     - Serious
+     - The trim's target, mean reading error and first step are taken from runs with every
+       block extracted.
+     - ``trim_error`` at every corner and the two mismatch rows.
