@@ -26,17 +26,18 @@ ctester det_out 0 10p
 .control
 set tone = 35.57m
 
-* Each tone-on reading runs 55 ns from the DC solve and is averaged over its last 5 ns, after
-* the detector's 50 ns settling; a 25 ps step limit keeps 16 points a period of the tone.
-* With the tone off det_out sits at its DC value, so a 5 ns run reads it.
+* Each reading runs 55 ns from the DC solve and is averaged over its last 5 ns, after the
+* detector's 50 ns settling; a 25 ps step limit keeps 16 points a period of the tone. The
+* tone-off readings run as long: the DC solve leaves det_out up to about 1 mV from its
+* settled value, depending on where the solve started, and that is 0.3 dB of a tap-a rise.
 
 * tap a (rf_in), tone on and off
 tran 1p 55n 0 25p
 meas tran det_out_v avg v(det_out) from=50n to=55n
 set a_on = "$&det_out_v"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
-tran 10p 5n 0 100p
-meas tran det_out_v avg v(det_out) from=1n to=5n
+tran 10p 55n 0 100p
+meas tran det_out_v avg v(det_out) from=50n to=55n
 set a_off = "$&det_out_v"
 
 * tap b (rf_out)
@@ -46,8 +47,8 @@ tran 1p 55n 0 25p
 meas tran det_out_v avg v(det_out) from=50n to=55n
 set b_on = "$&det_out_v"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
-tran 10p 5n 0 100p
-meas tran det_out_v avg v(det_out) from=1n to=5n
+tran 10p 55n 0 100p
+meas tran det_out_v avg v(det_out) from=50n to=55n
 set b_off = "$&det_out_v"
 
 * loss of each tap path from its node to the squarer gate

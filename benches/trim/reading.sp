@@ -29,14 +29,13 @@ let half = supply/2
 let code = (v(xtop.xamp.t0) gt half) + 2*(v(xtop.xamp.t1) gt half) + 4*(v(xtop.xamp.t2) gt half) + 8*(v(xtop.xamp.t3) gt half)
 echo "code = $&code"
 
-* As in the testmode bench: each tone-on reading runs 55 ns and is averaged over its last
-* 5 ns, after the detector's 50 ns settling; with the tone off a 5 ns run reads det_out.
+* As in the testmode bench: every reading runs 55 ns and is averaged over its last 5 ns
 tran 1p 55n 0 25p
 meas tran reading avg v(det_out) from=50n to=55n
 echo "a_on_v = $&reading"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
-tran 10p 5n 0 100p
-meas tran reading avg v(det_out) from=1n to=5n
+tran 10p 55n 0 100p
+meas tran reading avg v(det_out) from=50n to=55n
 echo "a_off_v = $&reading"
 
 alter vtm_sel dc = $&supply
@@ -45,8 +44,8 @@ tran 1p 55n 0 25p
 meas tran reading avg v(det_out) from=50n to=55n
 echo "b_on_v = $&reading"
 alter @vsource[sin] = [ 0 0 2.4e9 ]
-tran 10p 5n 0 100p
-meas tran reading avg v(det_out) from=1n to=5n
+tran 10p 55n 0 100p
+meas tran reading avg v(det_out) from=50n to=55n
 echo "b_off_v = $&reading"
 .endc
 .end
