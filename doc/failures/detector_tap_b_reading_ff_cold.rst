@@ -24,4 +24,8 @@ spread by the detector's mismatch').
 Fix
 ---
 
-None yet. The row ``trim_error_mismatch`` stands missed with this detector.
+None found on the schematic. With every block drawn and extracted, the same command reads
+``trim_error_mismatch`` from -0.04 to +0.08 dB at ff_cold (commit 3e6455a), and no sample's
+tap-b reading stays put across codes. Those are other draws, because the extracted netlist
+has other devices in another order, so the schematic's samples 3 and 7 were not reproduced,
+and the limiting stage in them was not traced.

@@ -21,24 +21,6 @@ routed register gave the same figures to four decimals in all eleven ff_cold run
 ss_cold sample 3, so the held netlist is not the cause. The ratio is monotonic in the code in
 every sample, and the bank's steps are too (trim_dac at ss_cold with ten samples).
 
-Cause
------
-
-Not found yet. The reading error of a part depends on the path that set its code, and only
-with mismatch, which points at the detector: each tap's coupling node floats while its switch
-is open, so its DC value comes from where the solve starts, and a part with mismatch between
-the squarer and its dummy turns that difference into a reading offset. This has not been
-shown by a run.
-
-What stands
------------
-
-The trim's mismatch row at ff_cold holds (-0.45 to +0.07 dB), and a second row,
-``trim_error_mismatch_ss_cold``, runs the same ten samples at ss_cold, where the test-mode
-error spreads most in this design (-0.67 to +0.25 dB). It misses (up to +0.60 dB) and stands
-in ``signoff/pending``. The detector's matching and its readings are the work that follows
-the trim.
-
 Tone-off readings at written codes
 ----------------------------------
 
@@ -61,12 +43,35 @@ The tap-a tone-off reading at a written code sits 0.54 mV above det_out's DC val
 tap-b tone-off reading and every reading at the reset code give. Against a tap-a rise of
 about 5.5 mV that is 0.4 dB of G_t. Sample 1 of the same run shows the same, smaller (0.20 mV,
 about 0.14 dB). The tone-off reading is a 5 ns run from a fresh DC solve, and only at written
-codes does that solve start from the nodesets of the write, where the detector was off. The
-likely mechanism is that the solve stops within ngspice's tolerance (a relative 1e-3, about
-1 mV at det_out) at a point that depends on where it started, and 5 ns is too short for
-det_out on 10 pF to reach its DC value. This has not yet been shown by a run that changes the
-tolerance or lengthens the tone-off readings.
+codes does that solve start from the nodesets of the write, where the detector was off.
 
-In the same run the ten mismatch samples at ss_cold trim +0.11 to +0.38 dB from the target,
-so ``trim_error_mismatch_ss_cold`` is met. The reading errors at the chosen code and at reset
-now agree within 0.16 dB in every sample (0.65 dB before).
+Cause
+-----
+
+The tone-off readings. Each reading deck ran its tone-off readings for 5 ns from a fresh DC
+solve, and that solve stops within ngspice's tolerance (a relative 1e-3, about 1 mV at
+det_out) at a point that depends on where it started. Only at written codes does it start
+from the nodesets of the write, so only there did the tone-off reading move. With every block
+extracted, ss_cold sample 5 read tap a's tone off 0.33 mV above tap b's at code 0, where both
+read the same at the reset code; against a tap-a rise of 4.4 mV that made the reading at
+code 0 0.15 dB higher than at code 3 although the ratio falls, and the search kept code 3,
+0.45 dB over the target (``signoff sim signoff/wilmatch_lna.toml trim --samples 10`` at
+commit 0d77620).
+
+Fix
+---
+
+Every reading now runs 55 ns and is averaged over its last 5 ns, tone on or off, in the trim's
+reading deck and in the testmode bench alike, so det_out settles from wherever the solve left
+it. In the same run after the change (commit 3e6455a) the reading errors at the chosen code
+and at the reset code agree within 0.01 dB in every ss_cold sample, sample 5 trims to code 0
+at +0.27 dB, and the testmode bench reads the same mean error to 0.001 dB, because its readings
+are all at the reset code.
+
+What stands
+-----------
+
+Both mismatch rows of the trim are met with every block extracted and the longer readings:
+ff_cold -0.04 to +0.08 dB and ss_cold +0.15 to +0.38 dB (same run, commit 3e6455a). The
+ss_cold parts end near +0.3 dB because most of them trim to code 0, the end of the bank's
+range there.
