@@ -1,19 +1,22 @@
 Crossings of the ranges
 =======================
 
-The five locked corners are the ones that CI runs. Before the corners were closed we also ran
-the other crossings that the specification's ranges allow, once, outside CI: slow and cold
-and slow and hot against low resistors and capacitors, slow and cold at the high supply,
-fast and hot at both supplies against high passives and at the high supply against low ones,
-fast and cold against high passives, and typical at the low supply and 85 C. They are the
-extra corners of ``signoff/crossings/crossings.toml``, which includes the main configuration.
+The five locked corners are the ones that CI runs. The other crossings that the
+specification's ranges allow are run once, outside CI: slow and cold and slow and hot
+against low resistors and capacitors, slow and cold at the high supply, fast and hot at both
+supplies against high passives and at the high supply against low ones, fast and cold
+against high passives, typical at the low supply and 85 C, and the four mixed corners (slow
+NMOS with fast PMOS and the reverse, at 1.62 V, -40 C and 85 C, nominal passives). They are
+the extra corners of ``signoff/crossings/crossings.toml``, which includes the main
+configuration.
 
-The run is ``make crossings``, which runs the shortest bench of each block at all thirteen
-corners (op, sp, ac, noise, psrr, and the bias, buffer and detector benches on their own).
-The core, isolator and bias were extracted (the core and isolator with their fingers
-joined), and the buffer and detector were schematics with their estimated wire loads. The
-isolator's and the core's own benches (``signoff/lna_isolator.toml``, ``signoff/lna_core.toml``)
-were not run at the crossings; the whole circuit's psrr, op and ac benches cover them there.
+The run is ``make crossings``, which runs the shortest bench of each block at all seventeen
+corners (op, sp, ac, noise, psrr, the bias, buffer and detector benches, and trim_dac), with
+the mismatch samples of the rows that have them. The table below is that run at commit
+248a060, with every block drawn and extracted: the core, isolator and buffer with their
+fingers joined, the bias and detector finger by finger, and the decode's kit cells from the
+kit's layouts. The block configurations' own benches (``signoff/lna_core.toml`` and the
+others) were not run at the crossings; the whole circuit's benches cover them there.
 
 .. list-table::
    :header-rows: 1
@@ -29,114 +32,190 @@ were not run at the crossings; the whole circuit's psrr, op and ac benches cover
      - PMOS V_SD (mV)
      - Native drop (mV)
      - Square law (dB)
+     - Settling (dB)
+     - Tap a (mV)
    * - ss, 1.62 V, -40 C, low R and C
-     - 14.09
-     - -16.49
-     - 2.76
-     - 27.9
-     - 0.845
+     - 14.40
+     - -17.19
+     - 2.73
+     - 28.2
+     - 0.831
      - 10.5
      - 269
-     - **456**
+     - 456
      - 387
-     - 0.15
+     - 0.11
+     - 0.000
+     - 1.4
    * - ss, 1.62 V, 85 C, low R and C
-     - 13.86
-     - -17.31
-     - 4.08
-     - 26.1
-     - 0.850
-     - 13.5
+     - 13.84
+     - -17.44
+     - 4.14
+     - 26.6
+     - 0.836
+     - 13.6
      - 371
      - 524
      - 359
-     - 0.16
+     - 0.11
+     - 0.006
+     - 1.0
    * - ss, 1.98 V, -40 C, high R and C
-     - 17.15
-     - -13.86
-     - 2.25
-     - 28.5
-     - 0.849
+     - 16.91
+     - -14.62
+     - 2.35
+     - 29.9
+     - 0.838
      - 10.8
      - 243
      - 769
      - 423
-     - 0.08
+     - 0.24
+     - 0.000
+     - 3.0
    * - ff, 1.98 V, 85 C, high R and C
-     - 16.00
-     - -18.53
-     - 3.28
-     - 25.7
-     - 0.834
-     - 14.2
+     - 15.76
+     - -18.87
+     - 3.39
+     - 26.4
+     - 0.821
+     - 14.3
      - 299
      - 960
      - 348
-     - 0.16
+     - 0.15
+     - 0.010
+     - 2.5
    * - ff, 1.62 V, 85 C, high R and C
-     - 15.03
-     - -15.90
-     - 3.66
-     - 24.7
-     - 0.810
+     - 14.78
+     - -15.40
+     - 3.78
+     - 25.3
+     - 0.797
      - 11.5
      - 304
-     - 681
+     - 680
      - 292
      - 0.18
+     - 0.005
+     - 2.3
    * - ff, 1.98 V, -40 C, high R and C
-     - 16.81
-     - -17.30
-     - 2.03
-     - 27.9
-     - 0.865
+     - 16.58
+     - -18.82
+     - 2.11
+     - 29.0
+     - 0.851
      - 12.1
      - 237
      - 890
      - 379
-     - 0.25
+     - 0.29
+     - 0.008
+     - 3.6
    * - ff, 1.98 V, 85 C, low R and C
-     - 14.10
-     - -16.97
-     - 3.44
-     - 25.7
-     - 0.832
+     - 13.89
+     - -16.91
+     - 3.54
+     - 26.2
+     - 0.817
      - 18.7
      - 318
      - 910
      - 378
-     - 0.12
+     - 0.07
+     - 0.013
+     - 1.4
    * - tt, 1.62 V, 85 C
-     - 14.93
-     - -16.24
-     - 3.81
-     - 25.5
-     - 0.834
+     - 14.77
+     - -16.28
+     - 3.98
+     - 26.1
+     - 0.821
      - 12.3
      - 337
      - 604
      - 324
      - 0.17
+     - 0.007
+     - 1.6
+   * - sf, 1.62 V, -40 C
+     - 15.20
+     - -18.25
+     - 2.54
+     - 28.1
+     - 0.829
+     - 10.4
+     - 221
+     - 623
+     - 311
+     - 0.21
+     - 0.013
+     - 2.4
+   * - sf, 1.62 V, 85 C
+     - 14.94
+     - -17.93
+     - 3.85
+     - 25.6
+     - 0.827
+     - 12.9
+     - 312
+     - 694
+     - 280
+     - 0.14
+     - 0.018
+     - 1.7
+   * - fs, 1.62 V, -40 C
+     - 15.18
+     - -15.00
+     - 2.58
+     - 27.8
+     - 0.819
+     - 9.0
+     - 273
+     - 438
+     - 400
+     - 0.14
+     - 0.005
+     - 2.0
+   * - fs, 1.62 V, 85 C
+     - 14.41
+     - -14.58
+     - 4.01
+     - 26.2
+     - 0.816
+     - 11.6
+     - 362
+     - 514
+     - 367
+     - 0.14
+     - 0.008
+     - 1.5
 
 Every binding row of the specification holds at every crossing, with the least margins at
-slow and hot against low passives (NF 4.08 dB) and at fast and hot against high passives
-(rejection 24.7 dB). The start-up rows of the bias block, the buffer gain, the detector's
-square law, settling and off current hold too.
+slow and hot against low passives (NF 4.14 dB, gain 13.84 dB) and, at the locked corners, at
+ff_hot (gain 13.04 dB, rejection 25.2 dB). The buffer's gain is least at ff_hot (0.792) and
+the detector's square law holds within 0.29 dB everywhere. With mismatch, the detector's law
+reads at most 0.27 dB at tt and ss_hot and 0.29 dB at fs, -40 C, the row kept for that corner
+(0.81 dB before the detector was resized; section Mixed corners below).
 
-Two of the project's own rows miss:
+Three of the project's own rows miss:
 
-- ``op_pmos`` reads 456 mV at ss, 1.62 V, -40 C with low resistors and capacitors, against
-  its bound of 480 mV. The bound is the PMOS source's largest V_DSsat over the five locked
-  corners (429 mV at ff_hot) plus 50 mV, held as one figure at every corner because the
-  extracted netlist has no device parameters. At this crossing the low resistors raise the
-  constant-gm current, so the PMOS source carries more current while vdd_lna is at its
-  lowest. A ``.op`` of the schematic there reads V_DSsat 225 mV for this device, so it keeps
-  224 mV of margin and stays saturated. The case is listed in ``signoff/pending``
-  (``crossing_op_pmos``) rather than mended, because the device works there.
-- ``detector_tap_a`` reads 1.1 to 4.8 mV against 5 mV, as it does at the locked corners; it
-  is pending with its three attempts (design failure note on the detector reading).
+- ``op_pmos`` reads 438 mV at fs, 1.62 V, -40 C and 456 mV at ss, 1.62 V, -40 C with low
+  resistors and capacitors, against its bound of 480 mV. The bound is the PMOS source's
+  largest V_DSsat over the five locked corners (429 mV at ff_hot) plus 50 mV, held as one
+  figure at every corner because the extracted netlist has no device parameters. At both
+  crossings vdd_lna is at its lowest while the PMOS carries its share of the core current. A
+  ``.op`` of the schematic at the second one read V_DSsat 225 mV for this device, so it keeps
+  224 mV of margin there; the device's V_DSsat at fs, -40 C was not read. The case stays in
+  ``signoff/pending`` (``crossing_op_pmos``).
+- ``trim_step_error_rf`` reads 0.70 LSB at fs, 1.62 V, -40 C against 0.5 LSB: one step of R_F
+  at 2.4 GHz departs from the mean step by 0.70 of it, where the same step at 1 MHz departs by
+  0.27. The bank stays monotonic there. The cause has not been run down; it is listed in
+  ``signoff/pending`` (``crossing_trim_step_rf_fs_cold``).
+- ``detector_tap_a`` reads 1.0 to 3.6 mV against 5 mV, as it does at the locked corners; it is
+  pending with its three attempts (design failure note on the detector reading).
 
-The NF stretch row (3.5 dB) is missed at five of the thirteen corners, worst 4.08 dB.
+The NF stretch row (3.5 dB) is missed at eight of the seventeen corners, worst 4.14 dB.
 
 Mixed corners
 -------------
@@ -195,12 +274,18 @@ same code, but the spread leaves it little room. The corner is kept as the row
 crossings`` runs. tap a reads 1.3 to 3.0 mV, as at the locked corners
 (``detector_tap_a``, pending).
 
+The detector was then resized for its matching before it was drawn (design failure note
+'Test-mode error spread by the detector's mismatch'). Drawn and extracted, it reads the row
+at 0.09 to 0.29 dB over the ten samples and settles within 0.02 dB at every crossing (the
+table above). Testmode and the trim were not run again at the mixed corners.
+
 Trim DAC at the crossings
 -------------------------
 
 This section is the history of the bias trim's current DAC, lna_trim, which the trim of R_F
-has since replaced. The bench ``trim_dac`` now steps the R_F bank in lna_core, and it has
-not been run at the crossings.
+has since replaced. The bench ``trim_dac`` now steps the R_F bank in lna_core, and the run
+at commit 248a060 above includes it: monotonic at all seventeen corners, step error at 1 MHz
+0.27 to 0.42 LSB, at 2.4 GHz 0.34 to 0.70 LSB (the miss at fs, -40 C).
 
 lna_trim joined later, and its shortest bench, ``trim_dac``, was run once at all thirteen
 corners (``signoff sim signoff/crossings/crossings.toml trim_dac`` at commit df030c0, the
@@ -256,6 +341,3 @@ LSB (ss, 85 C, low resistors), against the row's 0.5 LSB.
      - 112.8
      - 136.7
      - 3.41
-
-The op bench now reads its headroom rows at both end codes too, but ``make crossings`` was not
-run again with it, so the PMOS source's figure above is still the reset code's.
