@@ -12,17 +12,16 @@ from -0.92 to +0.00 dB. The other three mixed corners held every row.
 Cause
 -----
 
-The same two faults that spread the test-mode error at the locked corners (design failure
-note 'Test-mode error spread by the detector's mismatch'). Fast NMOS at -40 C gives the
-squarer pair its largest current and so its largest offset at x, which the mismatch pushes
-toward the NMOS sink's triode edge, while the slow PMOS mirrors and follower leave the least
-range above it. The 130 mV reading is the one that runs out of range first.
+Not split by runs at this corner. The miss sits at the largest reading, so it is the
+readout's range, and the runs that split the spread at the locked corners (design failure
+note 'Test-mode error spread by the detector's mismatch') found the squarer pair's offset
+pushing x toward the NMOS sink's triode edge, which is the same range.
 
 Fix
 ---
 
 The resize for the matching: squarer, dummy and bias diode at L 0.25 um, RL at 41 kohm, MPO
-at 3.6 um, CX at 16 fF and the PMOS mirrors at W 20 L 0.5 um. Drawn and extracted, the same
-ten samples at fs, -40 C read the law from 0.09 to 0.29 dB (``make crossings`` at commit
+at 3.6 um, CX at 16 fF and the PMOS mirrors at W 20 L 0.5 um. Drawn and extracted, ten
+samples at fs, -40 C (other draws, because the netlist changed) read the law from 0.09 to 0.29 dB (``make crossings`` at commit
 248a060), and the case is kept as the row ``detector_law_mismatch_fs_cold`` of the crossings
 file.
