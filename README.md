@@ -128,8 +128,8 @@ transistors.
 | lna_core | in, out, fb, vcas, ibp, vdd_lna, vss, t_n0 to t_n3 | drawn: 9 pF DC block, low-V_T M1 of 600 um, cascode M2 of 300 um, R_L 120 ohm, a 3 mA PMOS source mirrored from ibp, and R_F as a 520 ohm base in parallel with four legs of 1, 2, 4 and 8 units of 16.8 kohm, each closed by its t_n through a low-V_T switch: 360 to 520 ohm, 384 ohm at the reset code |
 | lna_isolator | vdd, vdd_lna, vss | drawn: native follower (2 mm, L 0.6 um) with its gate filtered by 220 kohm and 11 pF, 20 pF on vdd_lna |
 | lna_bias | vdd, vss, vcas, vbb, vbn, vdn, ibp | drawn: constant-gm reference with start-up; cascode and buffer gate biases from replicas, mirror gates for the sinks, and the 100 uA ibp sink |
-| lna_buffer | in, out, vbb, vbn, vdd_lna, vss | AC-coupled source follower (1.9 pF, 280 um, 3.4 mA) with its body on its source in an isolated p-well |
-| lna_detector | a, b, det_out, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdn, vdd, vss | matched coupling capacitor on each tap, mux, squarer with a matched dummy, PMOS follower to det_out |
+| lna_buffer | in, out, vbb, vbn, vdd_lna, vss | drawn: AC-coupled source follower (1.9 pF, 280 um, 3.4 mA) with its body on its source in an isolated p-well over deep n-well |
+| lna_detector | a, b, det_out, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdn, vdd, vss | drawn: a 16 fF coupling capacitor on each tap in two identical tap cells, low-V_T tap switches, a squarer and its matched dummy (W 2 um, L 0.25 um) with end dummies, mirrors that subtract the two currents into 41 kohm and 16 fF, and a PMOS follower to det_out |
 | lna_ctrl | tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, det_en, sel_a, sel_a_n, sel_b, sel_b_n, t0 to t3, t_n0 to t_n3, vdd, vss | test-mode decode and the trim register in `rtl/lna_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the OpenROAD flow: with tm_en low both switches are open and the detector is off; the register loads trim_d on a rising clk while trim_we is high, and rst_n low sets code 3 at once; t is the code and t_n, its complement, drives the bank's switches |
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size written beside
