@@ -89,7 +89,7 @@ class Bench:
         self.names = names
         self.held = {}
 
-    def deck(self, template, name, lines=(), control=()):
+    def deck(self, template, name, lines=(), control=(), held=None):
         path = compose(template, self.folder, self.header, self.netlist, name=name, lines=lines,
                        control=control)
         # rst_n held low through the whole deck: the register is simulated held in reset, as
@@ -98,22 +98,26 @@ class Bench:
             text = path.read_text()
             if CTRL_INCLUDE not in text:
                 raise BenchError(f"{path}: no '{CTRL_INCLUDE}' to hold in reset")
-            path.write_text(text.replace(CTRL_INCLUDE, HELD_INCLUDE))
+            path.write_text(text.replace(CTRL_INCLUDE, held or HELD_INCLUDE))
         return run(name, self.folder)
 
-    def held_deck(self, template, name, lines, code, names):
+    def held_deck(self, template, name, lines, code, names, held=None):
         """A deck whose DC solution must hold `code`, and the values it printed under `names`."""
-        values = printed(self.deck(template, name, lines), ("code", *names), name)
+        values = printed(self.deck(template, name, lines, held=held), ("code", *names), name)
         if int(values["code"]) != code:
             raise BenchError(f"{name}: the DC solution holds code {int(values['code'])}, not {code}")
         return values
 
     def read(self, code):
-        """G_t at `code`: the code written, then tone-on and tone-off readings at each tap. At the
-        reset code rst_n stays low instead, which holds the code with no write."""
-        lines = IN_RESET if code == RESET_CODE else self.hold(code)
-        values = self.held_deck("benches/trim/reading.sp", f"reading_{code}", lines, code,
-                                ("a_on_v", "a_off_v", "b_on_v", "b_off_v"))
+        """G_t at `code` from tone-on and tone-off readings at each tap, with the register's
+        flip-flops as tie cells that hold `code`."""
+        held = None
+        if code != RESET_CODE:
+            path = self.folder / f"lna_ctrl_held_{code}.spice"
+            path.write_text(held_at(code, (ROOT / HELD_SPICE).read_text()))
+            held = f".include {path}"
+        values = self.held_deck("benches/trim/reading.sp", f"reading_{code}", IN_RESET, code,
+                                ("a_on_v", "a_off_v", "b_on_v", "b_off_v"), held)
         return reading_gain_db(values)
 
     def hold(self, code):
@@ -167,7 +171,9 @@ def opened_loop(lines):
 
 CTRL_SPICE = "build/spice/lna_ctrl.spice"
 CTRL_INCLUDE = f".include {CTRL_SPICE}"
-HELD_INCLUDE = ".include build/spice/lna_ctrl_held.spice"
+HELD_SPICE = "build/spice/lna_ctrl_held.spice"
+HELD_INCLUDE = f".include {HELD_SPICE}"
+TIE = re.compile(r"^(xt_(\d)_\S*) vss vss vdd vdd (\S+) (\S+) sky130_fd_sc_hd__conb_1$")
 IN_RESET = [".param reset_released=0"]
 CTRL_PATH = "xtop.xamp.xctrl"
 FLOP = re.compile(r"__df[a-z]*_\d+$")
@@ -236,6 +242,26 @@ def final_state(path):
             raise BenchError(f"{path}: {name} = {value}")
         state[name] = number
     return state
+
+
+def held_at(code, text):
+    """The held decode with each trim bit's tie cell driving `code`: the bit's net moves to the
+    tie's HI output for a one and to its LO output for a zero."""
+    lines = text.splitlines()
+    moved = set()
+    for index, line in enumerate(lines):
+        match = TIE.match(line.strip())
+        if not match:
+            continue
+        name, bit, high, low = match.group(1), int(match.group(2)), match.group(3), match.group(4)
+        net = low if high.startswith("open_") else high
+        value = bits(code)[bit]
+        high, low = (net, f"open_{name[1:]}_LO") if value else (f"open_{name[1:]}_HI", net)
+        lines[index] = f"{name} vss vss vdd vdd {high} {low} sky130_fd_sc_hd__conb_1"
+        moved.add(bit)
+    if moved != {0, 1, 2, 3}:
+        raise BenchError(f"{HELD_SPICE}: tie cells for bits {sorted(moved)}, not 0 to 3")
+    return "\n".join(lines) + "\n"
 
 
 def nodesets(state):
