@@ -29,3 +29,9 @@ None found on the schematic. With every block drawn and extracted, the same comm
 tap-b reading stays put across codes. Those are other draws, because the extracted netlist
 has other devices in another order, so the schematic's samples 3 and 7 were not reproduced,
 and the limiting stage in them was not traced.
+
+With the detector's fingers joined (commit bd9ca81), which gives each mirror one draw for its
+two fingers, ff_cold sample 5 of the CI run failed the same way, +1.33 dB at code 15
+(design failure note 'Detector's fingers joined for speed fail two mismatch rows'). The
+failure therefore belongs to the design's large-offset parts and not to the schematic alone.
+
