@@ -9,7 +9,7 @@ first circuit, runs of the landed benches found F1 to F4, and a reading of the p
 fifth corner and the drawn core found D1 to D5. A reading of the plan for the bias trim
 found T1 to T4, and the trim's own runs found T5 and T6. The bias trim was then replaced by a
 trim of R_F, whose plan was read the same way and gave U1 to U5. Drawing the buffer and
-the detector, and the runs at the mixed corners before it, found V1 to V6. Each row names
+the detector, and the runs at the mixed corners before it, found V1 to V8. Each row names
 the run or test that now covers the case.
 
 .. list-table::
@@ -320,3 +320,18 @@ the run or test that now covers the case.
      - The trim's target, mean reading error and first step are taken from runs with every
        block extracted.
      - ``trim_error`` at every corner and the two mismatch rows.
+   * - V7
+     - A reading that starts from a DC solve is off by up to 1 mV at det_out, depending on where
+       the solve started, so the 5 ns tone-off readings at written codes disagreed with the
+       reset code's by up to 0.34 dB.
+     - Serious
+     - Every reading runs 55 ns and is read over its last 5 ns, tone on or off.
+     - ``trim_error_mismatch_ss_cold``; the trim's reading errors at the chosen and reset
+       codes, printed by the trim bench.
+   * - V8
+     - In some parts at ff_cold the tap-b reading stops following the code and the search
+       runs to code 15, over 1.3 dB from the target (schematic samples, and one sample with
+       the detector's fingers joined).
+     - Serious
+     - Open. The CI run's samples, finger by finger, do not hold such a part.
+     - ``trim_error_mismatch`` at ff_cold, whose ten samples would catch it.
