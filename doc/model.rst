@@ -41,7 +41,8 @@ Parameters
 
 ``model/extract.py`` takes every parameter from block decks in ``benches/model``, which the
 command bench ``model`` (``model/bench.py``) runs through signoff's header and netlist at the
-corner of the run, so the core, the isolator and the bias are read extracted. Each deck biases
+corner of the run, so every block is read extracted (the buffer and the detector since they
+were drawn; the sweeps below were made before that, with those two as schematics). Each deck biases
 its block with the real isolator and bias, and the core and the buffer both draw their
 current through the isolator as they do in the amplifier. The core deck drives the R_F bank's
 switch gates from its parameter trim_code through 1 kohm, as the register does, and the bench
