@@ -33,47 +33,46 @@ in lna_ctrl to a bank of switched legs beside R_F inside lna_core, and raises R_
 
 ## Results
 
-Every figure below was made by the sign-off run that CI made at commit 96ac588 (`.ci/run` on
-a clean clone with an empty HOME, 1103 s on 8 cores, 101.4 CPU-minutes), which runs
-`signoff run` on every configuration. lna_core with its R_F bank, lna_isolator
-and lna_bias are drawn and simulated extracted together (Magic, capacitance only; the core's
-and the isolator's fingers joined by `make merged`). lna_buffer and lna_detector are still
-schematics with estimated wire loads, so signoff prints every row as "met on the schematic".
-The test-mode decode and the trim register are the routed netlist from the OpenROAD flow, as
-kit cells. The worst column is taken over the five locked corners: tt, ss_hot (ss, 1.62 V,
+Every figure below was made by the sign-off run that CI made at commit cdd099d (`.ci/run` on
+a clean clone with an empty HOME, 1579 s on 8 cores, 141.7 CPU-minutes), which runs
+`signoff run` on every configuration. All five analog blocks are drawn and simulated
+extracted together (Magic, capacitance only; the fingers of the core, isolator and buffer
+joined by `make merged`, the bias and detector finger by finger), and the test-mode decode and
+trim register are the routed netlist from the OpenROAD flow, with the kit's cells extracted
+from the kit's own layouts. signoff prints every row as met extracted. The worst column is taken over the five locked corners: tt, ss_hot (ss, 1.62 V,
 85 C), ss_cold (ss, 1.62 V, -40 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 85 C,
 low resistors); test mode also over ten mismatch samples at each. Every bench that starts
 from a DC solve holds rst_n low, so these rows are at the reset code 3.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| gain, lowest from 0.8 to 2.5 GHz | at least 10 dB | 15.5 dB | 13.2 dB (ff_hot) |
-| S11, highest from 0.8 to 2.5 GHz | at most -8 dB | -18.0 dB | -12.8 dB (ss_hot) |
-| noise figure at 2.4 GHz | at most 4.5 dB | 3.12 dB | 4.07 dB (ss_hot) |
+| gain, lowest from 0.8 to 2.5 GHz | at least 10 dB | 15.4 dB | 13.0 dB (ff_hot) |
+| S11, highest from 0.8 to 2.5 GHz | at most -8 dB | -17.4 dB | -12.2 dB (ss_hot) |
+| noise figure at 2.4 GHz | at most 4.5 dB | 3.12 dB | 4.08 dB (ss_hot) |
 | supply rejection, 10 to 100 MHz | at least 20 dB | 27.7 dB | 25.2 dB (ff_hot) |
-| input P1dB at 2.4 GHz | at least -20 dBm | -15.5 dBm | tt only |
-| test-mode gain error at 2.4 GHz | within 1.5 dB | -0.22 to -0.06 dB | -0.67 dB (ss_cold), +0.30 dB (ff_cold) |
+| input P1dB at 2.4 GHz | at least -20 dBm | -15.4 dBm | tt only |
+| test-mode gain error at 2.4 GHz | within 1.5 dB | +0.05 to +0.14 dB | -0.15 dB (ss_cold), +0.19 dB (ss_hot) |
 | power at 1.8 V, 27 C | at most 30 mW | 22.9 mW | tt only |
-| whole circuit in transient, gain at 2.4 GHz | at least 10 dB | 15.6 dB | 13.2 dB (ff_hot) |
-| gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 15.5 dB | 13.2 dB (ff_hot) |
-| phase margin of the feedback loop | at least 45 deg | 137 deg | 112 deg (ff_cold) |
-| model gain at 2.4 GHz less the transistors' | within 0.5 dB | +0.30 dB | +0.37 dB (ff_hot) |
+| whole circuit in transient, gain at 2.4 GHz | at least 10 dB | 15.4 dB | 13.1 dB (ff_hot) |
+| gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 15.4 dB | 13.1 dB (ff_hot) |
+| phase margin of the feedback loop | at least 45 deg | 136 deg | 114 deg (ff_cold) |
+| model gain at 2.4 GHz less the transistors' | within 0.5 dB | +0.27 dB | +0.34 dB (ff_hot) |
 | Icarus bench of the decode and register: failures, unknown outputs after reset | 0, 0 | 0 in 266 checks, 0 | |
 | OpenROAD flow of lna_ctrl, clk at 50 MHz: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 3.88 ns, 0.14 ns | over slow and fast |
-| S11, stretch | at most -10 dB | -18.0 dB | -12.8 dB (ss_hot) |
-| noise figure, stretch | at most 3.5 dB | 3.12 dB | 4.07 dB (ss_hot), missed |
+| S11, stretch | at most -10 dB | -17.4 dB | -12.2 dB (ss_hot) |
+| noise figure, stretch | at most 3.5 dB | 3.12 dB | 4.08 dB (ss_hot), missed |
 
 The gain trim on R_F, with the project's own rows:
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
-| trimmed ratio less the 14.46 dB target | within 0.5 dB | -0.03 dB (code 2) | +0.23 dB (ss_cold, code 0), -0.23 dB (ff_hot, code 15) |
-| the same, ten mismatch samples at ff_cold | within 0.5 dB | | -0.45 to +0.07 dB |
-| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.04 to +0.60 dB, three samples over, pending |
-| S11 over the band at the trimmed code | at most -8 dB | -17.6 dB | -13.1 dB (ff_hot) |
-| noise figure at 2.4 GHz at the trimmed code | at most 4.5 dB | 3.15 dB | 4.13 dB (ss_hot) |
-| S11 at code 0 and at code 15 | at most -8 dB | | -13.1 dB and -10.4 dB (ss_hot) |
-| phase margin at code 0 and at code 15 | at least 45 deg | | 101 deg (ff_cold) and 122 deg (ss_hot) |
+| trimmed ratio less the 14.26 dB target | within 0.5 dB | -0.02 dB (code 2) | +0.25 dB (ss_cold, code 0), -0.25 dB (ff_hot, code 15) |
+| the same, ten mismatch samples at ff_cold | within 0.5 dB | | -0.04 to +0.08 dB |
+| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.15 to +0.38 dB |
+| S11 over the band at the trimmed code | at most -8 dB | -17.2 dB | -12.4 dB (ss_hot) |
+| noise figure at 2.4 GHz at the trimmed code | at most 4.5 dB | 3.15 dB | 4.18 dB (ss_hot) |
+| S11 at code 0 and at code 15 | at most -8 dB | | -12.4 dB and -9.9 dB (ss_hot) |
+| phase margin at code 0 and at code 15 | at least 45 deg | | 103 deg (ff_cold) and 122 deg (ss_hot) |
 | R_F bank: every step rises, at 1 MHz and at 2.4 GHz | 1 | 1 | 1 at every corner |
 | largest step error of R_F at 1 MHz; at 2.4 GHz | at most 0.5 LSB | 0.40; 0.43 LSB | 0.44 LSB (tt, ten samples); 0.44 LSB (ss_hot) |
 
@@ -83,31 +82,34 @@ leg closed by its bit of t_n through a low-V_T switch. The code runs from 360 oh
 gives the 384 ohm of the design before the trim, so an untrimmed part behaves as that design
 did and every binding row, judged at the reset code, keeps its margin. Most of the range lies
 above the reset code, because ff_hot, with low resistors, reads about 2 dB under the slow
-corners. The target T is 14.46 dB, midway between the highest ratio at code 0 (ss_cold, 14.69
-dB) and the lowest at code 15 (ff_hot, 14.23 dB): the trim narrows the tester's ratio over the
-five corners from 12.76 to 14.91 dB to 14.23 to 14.69 dB, and the specification's gain at
-2.4 GHz from 13.23 to 16.23 dB to 14.35 to 16.09 dB. The code is volatile, so the system
+corners. The target T is 14.26 dB, midway between the highest ratio at code 0 (ss_cold, 14.51
+dB) and the lowest at code 15 (ff_hot, 14.01 dB): the trim narrows the tester's ratio over the
+five corners from 12.56 to 14.72 dB to 14.01 to 14.51 dB, and the specification's gain at
+2.4 GHz from 13.09 to 16.10 dB to 14.19 to 15.97 dB. The trim subtracts a mean reading error
+of +0.056 dB, the mean test-mode error of fifty parts; every part's error lies within 0.21
+dB of that mean, where the plan asks for 0.4 dB (testmode row of the same run, -0.15 to
++0.19 dB). The code is volatile, so the system
 writes the stored code after every power-up. The bias trim that came first moved the ratio by
 at most 0.17 dB (design failure note 'Bias trim replaced by a trim of R_F').
 
 The drawn blocks also pass their own configurations in the same run (`signoff/lna_core.toml`,
-`lna_isolator.toml`, `lna_bias.toml`, each `SIGNOFF PASS`): DRC and LVS clean, core gain from
-gate to out at 2.4 GHz 14.5 dB at ff_hot against 14 dB, isolator rejection at 100 MHz 14.8 dB
-at ff_hot against 13 dB, ibp 71 to 137 uA against 50 to 150 uA. Every planted fault is caught:
-the isolator's native at L 0.5 um and its missing native marker (`lna_isolator.toml`); R_F's
-base at half its length (noise figure 4.78 dB at ss_hot), sel_a left ungated by tm_en, the
-register's reset code written as 1100, and the gates of the bank's bit-2 and bit-3 switches
-swapped (step error 7.9 LSB) (`wilmatch_lna.toml`). The crossings of the ranges beyond the
-locked corners are in `doc/crossings.rst` (`make crossings`, outside CI, not run again for
-the R_F bank).
+`lna_isolator.toml`, `lna_bias.toml`, `lna_buffer.toml` and `lna_detector.toml`, each `SIGNOFF
+PASS`): DRC and LVS clean, core gain from gate to out at 2.4 GHz 14.4 dB at ff_hot against
+14 dB, isolator rejection at 100 MHz 14.8 dB at ff_hot against 13 dB, ibp 71 to 137 uA against
+50 to 150 uA, the buffer's gain into 300 fF at 2.5 GHz 0.792 at ff_hot against 0.78, and the
+detector's square law within 0.22 dB against 0.5 dB. Every planted fault is caught: the
+isolator's native at L 0.5 um and its missing native marker (`lna_isolator.toml`); rf_out's
+strap drawn as a long detour, which LVS cannot see and the buffer's row catches
+(`lna_buffer.toml`); R_F's base at half its length (noise figure 4.78 dB at ss_hot), sel_a left
+ungated by tm_en, the register's reset code written as 1100, and the gates of the bank's bit-2
+and bit-3 switches swapped (`wilmatch_lna.toml`). The crossings of the ranges beyond the
+locked corners, the mixed process corners included, are in `doc/crossings.rst` (`make
+crossings` at commit 248a060, every block extracted).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
-OPEN`, because two rows stay unmet. The detector's reading of a 15 mV tone at rf_in stays
-under the plan's 5 mV floor (1.6 to 2.8 mV), recorded out of reach after three attempts. At
-ss_cold with mismatch three of ten parts trim 0.51 to 0.60 dB over the target, because their
-readings at written codes disagree with the reading at reset; the cause is not found yet
-(design failure note 'Readings at written codes disagree with the reading at reset under
-mismatch'). `signoff/pending` lists them with the other open items.
+OPEN`, because one row stays unmet: the detector's reading of a 15 mV tone at rf_in stays
+under the plan's 5 mV floor (1.3 to 2.5 mV), recorded out of reach after three attempts.
+`signoff/pending` lists it with two rows that miss at crossings outside the locked corners.
 
 `doc/datasheet.rst` gives the pins, the operating conditions, min, typ and max of every row,
 the trim and the model's curves. `doc/production_test.rst` is the tester's procedure with its
@@ -163,28 +165,32 @@ routed netlist into `build/spice/lna_ctrl.spice` of kit cells for the whole-circ
 
 `.ci/run` builds everything from source, runs pytest and the Icarus bench, then `signoff run`
 on every configuration, and prints its wall time and the CPU time of everything it ran. The
-run at commit 96ac588 took 1103 s on 8 cores and 101.4 CPU-minutes, within the 150 CPU-minutes
+run at commit cdd099d took 1579 s on 8 cores and 141.7 CPU-minutes, within the 150 CPU-minutes
 that a 2-core machine can spend in CI's 120 minutes. Where the benches' time goes, from the
 file times of their run folders in that run (each run is one ngspice thread, so its time
 under the 8-way load is close to its CPU time):
 
 | bench | runs | minutes in all | slowest run | time-out |
 |---|---|---|---|---|
-| trim (five corners, ten samples at ff_cold and ten at ss_cold) | 25 | 39.3 | 157 s | 15 min |
-| testmode | 50 | 17.2 | 27 s | 30 min |
-| detector | 25 | 12.0 | 36 s | 30 min |
-| model | 5 | 7.9 | 105 s | 8 min |
-| startup | 5 | 6.1 | 79 s | 8 min |
-| function | 5 | 3.7 | 50 s | 30 min |
-| p1db | 1 | 2.5 | 147 s | 30 min |
-| op | 15 | 1.7 | 8 s | 30 min |
-| trim_ends | 2 | 1.0 | 33 s | 10 min |
-| every other bench | 57 | 2.7 | 13 s | 30 min |
+| trim (five corners, ten samples at ff_cold and ten at ss_cold) | 25 | 41.9 | 136 s | 15 min |
+| testmode | 50 | 30.1 | 40 s | 30 min |
+| detector | 25 | 24.0 | 66 s | 30 min |
+| model | 5 | 13.9 | 178 s | 8 min |
+| startup | 5 | 9.1 | 117 s | 8 min |
+| function | 5 | 5.9 | 77 s | 30 min |
+| p1db | 1 | 3.5 | 212 s | 30 min |
+| op | 15 | 2.1 | 10 s | 30 min |
+| trim_ends | 2 | 1.4 | 46 s | 10 min |
+| every other bench | 57 | 3.7 | 18 s | 30 min |
 
 The rest is the build (the OpenROAD flow, about 2 minutes), the drawn blocks' DRC, LVS and
-extraction, pytest and the planted faults. The testmode and p1db decks simulate the decode
-with its register held in reset, which took testmode from 72 to 17 CPU-minutes at the same
-figures; the trim's samples at two corners are now the largest part.
+extraction, pytest and the planted faults. The detector is simulated finger by finger, which
+makes it the slowest block in the testmode and detector benches; joining its fingers as the
+other arrays are would share one mismatch draw between a mirror's two fingers, and that
+failed two mismatch rows (design failure note 'Detector's fingers joined for speed fail two
+mismatch rows'). The trim's readings simulate the decode with its flip-flops as tie cells at
+the code being read, and the detector bench's runs last 100 ns, which together took the run
+from 174 to 142 CPU-minutes.
 
 ## Using it
 
