@@ -26,7 +26,7 @@ Pins
        external 3.0 nH series inductor
    * - rf_out
      - output
-     - DC 0.36 to 0.54 V
+     - DC 0.36 to 0.55 V
      - to the mixer input, 300 fF; AC-coupled follower
    * - det_out
      - output
@@ -93,14 +93,17 @@ resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run that CI made at commit 96ac588
-(``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code 3 of the trim. In
-the last column, E means the whole circuit with the core, the isolator and the bias
-extracted (Magic, capacitance only), the buffer and the detector as schematics with estimated
-wire loads, and the decode and trim register as the routed netlist of kit cells. S means the
-detector's own bench on its schematic, and M the model against the transistors in the same
-run. signoff itself labels every row "met on the schematic", because two blocks are not
-drawn yet.
+Every figure in this table comes from the sign-off run that CI made at commit cdd099d
+(``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code 3 of the trim.
+Every block is drawn and simulated extracted (Magic, capacitance only): the core, the
+isolator and the buffer with their fingers joined, the bias and the detector finger by
+finger, and the decode and trim register as the routed netlist of kit cells, each extracted
+from the kit's own layout. The last column says what was simulated: the whole circuit (the
+amplifier with its decode and register), the detector alone with sources at its taps that
+stand in for rf_in and rf_out (the detector bench), or the model less the whole circuit in
+the same run. With every block
+extracted, signoff no longer marks the rows as met on the schematic. Its spec check passes 48
+of 49 items and leaves one open, the detector's rise at tap a.
 
 .. list-table::
    :header-rows: 1
@@ -110,103 +113,103 @@ drawn yet.
      - Min (corner)
      - Typ (tt)
      - Max (corner)
-     - From
+     - Simulated
    * - Gain, lowest from 0.8 to 2.5 GHz
      - at least 10 dB
-     - 13.18 dB (ff_hot)
-     - 15.54 dB
-     - 16.21 dB (ss_cold)
-     - E
+     - 13.04 dB (ff_hot)
+     - 15.42 dB
+     - 16.08 dB (ss_cold)
+     - whole circuit
    * - S11, highest from 0.8 to 2.5 GHz
      - at most -8 dB
-     - -17.99 dB (tt)
-     - -17.99 dB
-     - -12.82 dB (ss_hot)
-     - E
+     - -17.39 dB (tt)
+     - -17.39 dB
+     - -12.18 dB (ss_hot)
+     - whole circuit
    * - Noise figure at 2.4 GHz
      - at most 4.5 dB
      - 2.25 dB (ff_cold)
      - 3.12 dB
-     - 4.07 dB (ss_hot)
-     - E
+     - 4.08 dB (ss_hot)
+     - whole circuit
    * - Supply rejection, 10 to 100 MHz
      - at least 20 dB
-     - 25.15 dB (ff_hot)
+     - 25.16 dB (ff_hot)
      - 27.74 dB
-     - 28.84 dB (ff_cold)
-     - E
+     - 28.82 dB (ff_cold)
+     - whole circuit
    * - Input P1dB at 2.4 GHz
      - at least -20 dBm
      - 
-     - -15.49 dBm
+     - -15.36 dBm
      - 
-     - E, tt only
+     - whole circuit, tt only
    * - Power at 1.8 V, 27 C
      - at most 30 mW
      - 
-     - 22.88 mW
+     - 22.92 mW
      - 
-     - E, tt only
+     - whole circuit, tt only
    * - Supply current
      - 
-     - 7.95 mA (ss_cold)
-     - 12.71 mA
-     - 15.90 mA (ff_cold)
-     - E
+     - 7.96 mA (ss_cold)
+     - 12.73 mA
+     - 15.92 mA (ff_cold)
+     - whole circuit
    * - Gain at 2.4 GHz in a transient, -30 dBm tone
      - at least 10 dB
-     - 13.22 dB (ff_hot)
-     - 15.55 dB
-     - 16.16 dB (ss_cold)
-     - E
+     - 13.07 dB (ff_hot)
+     - 15.42 dB
+     - 16.04 dB (ss_cold)
+     - whole circuit
    * - Gain at 2.4 GHz after a supply ramp of 10 us or 1 ms
      - at least 10 dB
-     - 13.21 dB (ff_hot)
-     - 15.54 dB
-     - 16.14 dB (ss_cold)
-     - E
+     - 13.06 dB (ff_hot)
+     - 15.41 dB
+     - 16.02 dB (ss_cold)
+     - whole circuit
    * - Phase margin of the feedback loop
      - at least 45 deg
-     - 112.1 deg (ff_cold)
-     - 137.0 deg
+     - 114.4 deg (ff_cold)
+     - 136.5 deg
      - 
-     - E
+     - whole circuit
    * - DC level of rf_out
      - 
-     - 0.359 V (ss_cold)
-     - 0.465 V
-     - 0.544 V (ff_hot)
-     - E
+     - 0.358 V (ss_cold)
+     - 0.466 V
+     - 0.546 V (ff_hot)
+     - whole circuit
    * - Test-mode gain error, ten mismatch samples a corner
      - within 1.5 dB
-     - -0.67 dB (ss_cold)
-     - -0.22 to -0.06 dB
-     - +0.30 dB (ff_cold)
-     - E
+     - -0.15 dB (ss_cold)
+     - +0.05 to +0.14 dB
+     - +0.19 dB (ss_hot)
+     - whole circuit
    * - Detector rise at tap a for a 15 mV tone
      - plan: at least 5 mV, not met
-     - 1.61 mV (ff_hot)
-     - 2.29 mV
-     - 2.80 mV (ff_cold)
-     - S
+     - 1.31 mV (ff_hot)
+     - 1.95 mV
+     - 2.50 mV (ss_cold)
+     - detector alone
    * - Detector law error at tap b, 15 to 130 mV
      - at most 0.5 dB
      - 
-     - 0.10 dB
-     - 0.24 dB (ss_cold)
-     - S
+     - 0.09 dB
+     - 0.22 dB (ss_hot)
+     - detector alone
    * - Detector supply current when off
      - 
      - 
      - 0.0001 uA
-     - 0.0065 uA (ff_hot)
-     - S
+     - 0.0009 uA (ff_hot)
+     - detector alone
    * - Model gain at 2.4 GHz less the transistors'
      - within 0.5 dB
-     - +0.26 dB (ss_cold)
-     - +0.30 dB
-     - +0.37 dB (ff_hot)
-     - M
+     - +0.24 dB (ss_cold)
+     - +0.27 dB
+     - +0.34 dB (ff_hot)
+     - model less whole circuit
 
 The test-mode decode and trim register in the same run: their Icarus bench found 0 failures
 in 266 checks and 0 unknown outputs after reset, and the stock OpenROAD flow routed them with
@@ -214,20 +217,21 @@ in 266 checks and 0 unknown outputs after reset, and the stock OpenROAD flow rou
 and fast corners, with clk at 50 MHz and a 5% derate.
 
 Two figures fall short of a goal. The noise figure misses its stretch goal of 3.5 dB at
-ss_hot (4.07 dB) and ff_hot (3.89 dB), while it meets the specification's limit everywhere.
+ss_hot (4.08 dB) and ff_hot (3.89 dB), while it meets the specification's limit everywhere.
 A stretch row is printed and gates nothing. The detector's rise at tap a for a 15 mV tone
 stays under the plan's 5 mV floor at every corner. Three recorded attempts and an analysis
 show this floor out of reach while the detector's offset node must stay in its follower's
-range, and the test-mode error row it serves is met with 0.83 dB of margin. signoff prints it
-as unmet, and it stands in ``signoff/pending`` with its best figure.
+range, and the test-mode error row it serves is met with 1.31 dB of margin. signoff prints it
+as unmet, and it stands in ``signoff/pending``.
 
 
 Curves
 ------
 
 These curves come from the model (``make sweeps`` at commit 6a9d0f2, every corner, at the
-reset code), which agrees with the transistors within 0.37 dB on the gain at 2.4 GHz at every
-corner. The shaded band is 0.8 to 2.5 GHz, and the dashed line is the specification's limit.
+reset code). In the CI run at commit cdd099d the model agrees with the transistors within
+0.34 dB on the gain at 2.4 GHz at every corner. The shaded band is 0.8 to 2.5 GHz, and the
+dashed line is the specification's limit.
 
 .. image:: model_gain.png
 
@@ -272,17 +276,17 @@ From the same run, over 0.8 to 2.5 GHz:
      - 0.19 to 4.54 GHz
 
 Every model figure in this table meets the specification's limits at every corner. Note that
-the model reads the gain 0.26 to 0.37 dB higher than the transistors, and its S11 at ss_hot
-1.8 dB higher than the sp bench's. ``make sweeps`` also writes a Touchstone file a corner into
+the model reads the gain 0.24 to 0.34 dB higher than the transistors (model bench in the CI
+run at commit cdd099d), and that its S11 at ss_hot above is 1.2 dB higher than the sp
+bench's -12.18 dB in that run. ``make sweeps`` also writes a Touchstone file a corner into
 ``build/sweeps``, with S11 in 50 ohm and S21 as the gain into the 300 fF mixer input.
 
 Layout
 ------
 
-The core with its R_F bank, the isolator and the bias are drawn (Magic, one Tcl script a
-block), clean in DRC and LVS, and simulated extracted in every row above. The buffer and the
-detector are still schematics with estimated wire loads. The pictures come from ``make
-pictures``.
+All five blocks are drawn (Magic, one Tcl script a block), clean in DRC and LVS in their own
+configurations of the CI run at commit cdd099d, and simulated extracted in every row above.
+The pictures come from ``make pictures``.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +299,10 @@ pictures``.
      - .. image:: layout_lna_isolator.png
    * - lna_bias
      - .. image:: layout_lna_bias.png
+   * - lna_buffer
+     - .. image:: layout_lna_buffer.png
+   * - lna_detector
+     - .. image:: layout_lna_detector.png
 
 Gain trim
 ---------
@@ -304,8 +312,8 @@ parallel with four legs inside lna_core. Leg k is 2^k units of 16.8 kohm in para
 series with a low-V_T switch of 2^k unit switches that closes while bit k of the code is
 low, so the code adds conductance in equal steps as it falls. A higher code gives a higher
 R_F, which raises both the core's closed-loop gain and the share of V(rf_in) that reaches the
-gate, so the tester's ratio rises with the code by about 0.13 dB a code. R_F carries no DC,
-so the trim moves no operating point.
+gate, so the tester's ratio rises with the code by about 0.12 dB a code at tt. R_F carries
+no DC, so the trim moves no operating point.
 
 The register resets to code 3 (0011), which gives 384 ohm at tt, the R_F of the design before
 the trim, so a part that is never trimmed behaves as that design did and every row above,
@@ -315,8 +323,8 @@ corners and must come up, while the slow corners come down by a few tenths. The 
 volatile: the register powers up unknown, rst_n loads the reset code, and the system must
 write the code that the tester stored after every power-up and every reset.
 
-R_F at each code (trim_dac bench in the CI run at commit 96ac588; at 2.4 GHz, R_F is the series
-element of the bank's pi equivalent):
+R_F at each code (trim_dac bench in the CI run at commit cdd099d, the core extracted; at 2.4
+GHz, R_F is the series element of the bank's pi equivalent):
 
 .. list-table::
    :header-rows: 1
@@ -431,10 +439,19 @@ and 14.9 ohm at the top). The largest departure of one step from the mean step i
 over ten mismatch samples at tt.
 
 The target of the trim is the tester's own figure, the ratio |V(rf_out)/V(rf_in)| at 2.4
-GHz, at 14.46 dB, midway between the highest ratio at code 0 (ss_cold, 14.69 dB) and the
-lowest at code 15 (ff_hot, 14.23 dB). The search is the production test's (document
-Production test) and reads the detector alone. It lands as below (trim bench in the same
-run), with the specification's gain at 2.4 GHz beside it.
+GHz, at 14.26 dB, midway between the highest ratio at code 0 (ss_cold, 14.507 dB) and the
+lowest at code 15 (ff_hot, 14.007 dB). Those two figures come from the trim_ends bench at the
+five corners with every block extracted (``signoff sim`` at commit b1ac1ea, the run named
+beside the trim's constants in ``measure/trim.py``), because CI runs trim_ends only at the
+corners of its rows. The trim bench of the CI run at commit cdd099d reads the same two
+ratios, 14.51 and 14.01 dB, at the codes it keeps there. The search is the production test's
+(document Production test) and reads the detector alone. It subtracts a mean reading error
+of +0.056 dB from each reading and takes its first step from the model's 0.124 dB a code at
+tt, both from runs with every block extracted. In the trim bench its readings at a written
+code simulate the decode with its flip-flops as tie cells holding that code, as the readings
+at the reset code do, and the clocked write through the register is simulated for the code
+it keeps. It lands as below (trim bench in the CI run at commit cdd099d), with the
+specification's gain at 2.4 GHz beside it.
 
 .. list-table::
    :header-rows: 1
@@ -443,74 +460,73 @@ run), with the specification's gain at 2.4 GHz beside it.
      - Code
      - Ratio, reset code
      - Ratio, trimmed
-     - Trimmed less 14.46 dB
+     - Trimmed less 14.26 dB
      - Gain at 2.4 GHz, reset code
      - Gain at 2.4 GHz, trimmed
      - S11, trimmed
      - NF, trimmed
    * - tt
      - 2
-     - 14.53 dB
-     - 14.43 dB
-     - -0.03 dB
-     - 15.57 dB
-     - 15.48 dB
-     - -17.6 dB
+     - 14.34 dB
+     - 14.24 dB
+     - -0.02 dB
+     - 15.44 dB
+     - 15.35 dB
+     - -17.2 dB
      - 3.15 dB
    * - ss_hot
-     - 1
-     - 14.63 dB
-     - 14.48 dB
-     - +0.02 dB
-     - 15.81 dB
-     - 15.69 dB
-     - -13.1 dB
-     - 4.13 dB
+     - 0
+     - 14.44 dB
+     - 14.22 dB
+     - -0.04 dB
+     - 15.67 dB
+     - 15.53 dB
+     - -12.4 dB
+     - 4.18 dB
    * - ss_cold
      - 0
-     - 14.91 dB
-     - 14.69 dB
-     - +0.23 dB
-     - 16.23 dB
-     - 16.09 dB
-     - -13.7 dB
+     - 14.72 dB
+     - 14.51 dB
+     - +0.25 dB
+     - 16.10 dB
+     - 15.97 dB
+     - -13.0 dB
      - 2.74 dB
    * - ff_cold
      - 6
-     - 14.06 dB
-     - 14.46 dB
-     - +0.00 dB
-     - 14.76 dB
-     - 15.09 dB
-     - -14.8 dB
+     - 13.86 dB
+     - 14.26 dB
+     - -0.00 dB
+     - 14.62 dB
+     - 14.95 dB
+     - -14.9 dB
      - 2.17 dB
    * - ff_hot
      - 15
-     - 12.76 dB
-     - 14.23 dB
-     - -0.23 dB
-     - 13.23 dB
-     - 14.35 dB
-     - -13.1 dB
-     - 3.44 dB
+     - 12.56 dB
+     - 14.01 dB
+     - -0.25 dB
+     - 13.09 dB
+     - 14.19 dB
+     - -13.2 dB
+     - 3.45 dB
 
-Over the five corners the trim narrows the tester's ratio from 12.76 to 14.91 dB (2.15 dB)
-to 14.23 to 14.69 dB (0.46 dB), and the specification's gain at 2.4 GHz from 13.23 to
-16.23 dB (3.00 dB) to 14.35 to 16.09 dB (1.74 dB). The gain keeps more of its spread than
+Over the five corners the trim narrows the tester's ratio from 12.56 to 14.72 dB (2.16 dB)
+to 14.01 to 14.51 dB (0.50 dB), and the specification's gain at 2.4 GHz from 13.09 to
+16.10 dB (3.02 dB) to 14.19 to 15.97 dB (1.78 dB). The gain keeps more of its spread than
 the ratio, because the input network's transfer, which the tester cannot see, differs over
-the corners. ss_cold and ff_hot use the ends of the range.
+the corners. ss_hot, ss_cold and ff_hot use the ends of the range.
 
-With mismatch, ten samples at ff_cold land between -0.45 and +0.07 dB of the target. At
-ss_cold, where the test-mode error spreads most (-0.67 to +0.25 dB), seven samples land
-between +0.04 and +0.37 dB and three between +0.51 and +0.60 dB, outside the 0.5 dB window. In those parts
-the detector reads the written codes differently from the reset code; the design failure
-note 'Readings at written codes disagree with the reading at reset under mismatch' gives
-what was checked. The row stands in ``signoff/pending``.
+With mismatch, ten samples at ff_cold keep code 6 or 7 and land between -0.04 and +0.08 dB
+of the target, and ten samples at ss_cold, where the test-mode error spreads most (-0.15 to
+0.00 dB), keep code 0 or 1 and land between +0.15 and +0.38 dB. Both rows are met. The
+ss_cold parts end near +0.3 dB because most of them trim to code 0, the end of the bank's
+range there.
 
 At the ends of the range the match and the loop hold at their worst corners (trim_ends
-bench): S11 -13.1 dB at code 0 and -10.4 dB at code 15 (ss_hot), and a phase margin of 101
+bench): S11 -12.4 dB at code 0 and -9.9 dB at code 15 (ss_hot), and a phase margin of 103
 deg at code 0 (ff_cold) and 122 deg at code 15 (ss_hot). The noise figure is highest at
-code 0, 4.17 dB at ss_hot, and falls as R_F rises.
+code 0, 4.18 dB at ss_hot, and falls as R_F rises.
 
 Register interface
 ~~~~~~~~~~~~~~~~~~
@@ -534,7 +550,7 @@ Register interface
    * - Timing (OpenROAD flow, slow and fast, 5% derate)
      - setup slack 3.88 ns, hold slack 0.14 ns
 
-Every figure in this section comes from the same CI run at commit 96ac588, except where it
+Every figure in this section comes from the same CI run at commit cdd099d, except where it
 names another run.
 
 Test mode
@@ -543,9 +559,12 @@ Test mode
 With tm_en high the detector is on and tm_sel picks its tap. The tester applies a -25 dBm
 tone at 2.4 GHz, reads det_out with the tone on and off at tap a (rf_in) and at tap b
 (rf_out), and takes the test-mode gain as 10 log10 of the rise at tap b over the rise at tap a.
-The rise is 2.0 to 5.2 mV at tap a and 45 to 131 mV at tap b over the fifty runs of the
-testmode bench in the CI run at commit 96ac588. The document Production test gives the procedure, the
-readings of a healthy part, the pass limits (9.9 to 16.0 dB) and the trim step.
+The rise is 1.98 to 5.02 mV at tap a and 36.8 to 144.4 mV at tap b over the fifty runs of
+the testmode bench in the CI run at commit cdd099d, and the test-mode error spans from
+-0.15 to +0.19 dB. With every block extracted, the path from each tap to the squarer's gate
+loses 6.46 to 7.59 dB at 2.4 GHz at tap a and 6.20 to 7.45 dB at tap b in those runs, the
+least at ss_cold and the most at ff_hot. The document Production test gives the procedure, the
+readings of a healthy part, the pass limits (9.8 to 15.6 dB) and the trim step.
 
 The decode is combinational, from the standard cells (``rtl/lna_ctrl.sv`` through the stock
 OpenROAD flow, with the trim register). With tm_en low, both taps are open and the detector

@@ -62,10 +62,11 @@ detector is still close to square law (the detector bench holds its law within 0
 Readings
 --------
 
-At the reset code a healthy part reads as below (testmode bench without mismatch, ``signoff
-sim signoff/wilmatch_lna.toml testmode --samples 0`` at commit 0ae0fdb, core extracted). Each
-DC reading should be good to 25 uV, which keeps the tester's own error on G_t under 0.1 dB at
-the smallest tap-a rise.
+At the reset code a healthy part reads as below. These are the trim bench's readings at code
+3 without mismatch, in the sign-off run that CI made at commit cdd099d with every block
+extracted. Each DC reading should be good to 20 uV, which keeps the tester's own error on G_t
+under 0.1 dB at the smallest tap-a rise (2.13 mV at ff_hot, with the two tap-a readings off by
+20 uV in opposite directions).
 
 .. list-table::
    :header-rows: 1
@@ -76,30 +77,30 @@ the smallest tap-a rise.
      - G_t
      - 20 log of rf_out over rf_in (.ac)
    * - tt
-     - 4.30 mV
-     - 117.1 mV
-     - 14.35 dB
-     - 14.53 dB
+     - 3.57 mV
+     - 98.2 mV
+     - 14.40 dB
+     - 14.34 dB
    * - ss_hot
-     - 3.52 mV
+     - 3.42 mV
      - 97.2 mV
-     - 14.41 dB
-     - 14.63 dB
+     - 14.54 dB
+     - 14.44 dB
    * - ss_cold
-     - 3.45 mV
-     - 101.3 mV
-     - 14.68 dB
-     - 14.91 dB
+     - 4.47 mV
+     - 129.7 mV
+     - 14.63 dB
+     - 14.72 dB
    * - ff_cold
-     - 4.90 mV
-     - 119.5 mV
+     - 3.49 mV
+     - 85.0 mV
      - 13.87 dB
-     - 14.06 dB
+     - 13.86 dB
    * - ff_hot
-     - 2.81 mV
-     - 51.2 mV
-     - 12.61 dB
-     - 12.76 dB
+     - 2.13 mV
+     - 39.2 mV
+     - 12.65 dB
+     - 12.56 dB
 
 Pass limits
 -----------
@@ -107,30 +108,31 @@ Pass limits
 The specification asks for a gain of at least 10 dB over the whole band, as 2 v(rf_out) /
 EMF, while the tester measures the ratio of rf_out to rf_in at 2.4 GHz only, and it does so
 at the reset code, before the trim. The lower limit on G_t is therefore built from two parts,
-both from the sign-off run that CI made at commit 96ac588:
+both from the sign-off run that CI made at commit cdd099d:
 
 - The offset Δ from the ratio to the specification's gain, the lowest over 0.8 to 2.5 GHz,
   at the reset code. It includes the input match and the fall of the gain across the band:
-  1.01 dB at tt, 1.14 dB at ss_hot, 1.30 dB at ss_cold, 0.65 dB at ff_cold and 0.42 dB at
-  ff_hot (ac bench less the trim bench's ratio at the reset code). The smallest, 0.42 dB, is
+  1.08 dB at tt, 1.19 dB at ss_hot, 1.37 dB at ss_cold, 0.72 dB at ff_cold and 0.48 dB at
+  ff_hot (ac bench less the trim bench's ratio at the reset code). The smallest, 0.48 dB, is
   used.
 - The test-mode error e = G_t less the ratio, from the testmode bench with ten mismatch
-  samples at each of the five corners: -0.67 to +0.30 dB. The largest, +0.30 dB, is used,
+  samples at each of the five corners: -0.15 to +0.19 dB. The largest, +0.19 dB, is used,
   because a reading that is too high lets a weak part pass.
 
-    G_t,min = 10 dB + e_max - Δ_min = 10 + 0.30 - 0.42 = 9.88, rounded up to 9.9 dB
+    G_t,min = 10 dB + e_max - Δ_min = 10 + 0.19 - 0.48 = 9.71, rounded up to 9.8 dB
 
-A part that reads 9.9 dB therefore has a true ratio of at least 9.6 dB and a band gain of at
-least 10.02 dB. Healthy parts read from 12.6 dB (the ff_hot ratio with ff_hot's most negative
-test error) to 15.2 dB (ss_cold), so the limit leaves 2.7 dB of room for yield. The limit was
-10.1 dB with the model's offsets and a test-mode error of up to +0.48 dB (CI at commit
-1f30baa).
+A part that reads 9.8 dB therefore has a true ratio of at least 9.61 dB and a band gain of at
+least 10.09 dB. The fifty runs of the testmode bench, which are healthy parts with mismatch,
+read G_t from 12.57 dB (ff_hot) to 14.79 dB (ss_cold), so the limit leaves 2.7 dB of room
+for yield. The limit was 10.1 dB with the model's offsets and a test-mode error of up to
++0.48 dB (CI at commit 1f30baa), and 9.9 dB with the buffer and detector on their schematics
+(CI at commit 96ac588).
 
-The upper limit of 16.0 dB is not from the specification. It sits 0.8 dB above the highest
+The upper limit of 15.6 dB is not from the specification. It sits 0.8 dB above the highest
 healthy reading and catches a tap path that has lost its signal. Two floors on the rises
-catch a dead detector: V_a,on - V_a,off at least 1.0 mV (healthy parts at least 2.0 mV in
-the testmode bench of the CI run at commit 96ac588) and V_b,on - V_b,off at least 20 mV
-(healthy parts at least 45 mV there).
+catch a dead detector: V_a,on - V_a,off at least 1.0 mV (healthy parts at least 1.98 mV in
+the same fifty runs) and V_b,on - V_b,off at least 20 mV (healthy parts at least 36.8 mV
+there, at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +141,8 @@ the testmode bench of the CI run at commit 96ac588) and V_b,on - V_b,off at leas
      - Lower limit
      - Upper limit
    * - G_t
-     - 9.9 dB
-     - 16.0 dB
+     - 9.8 dB
+     - 15.6 dB
    * - V_a,on - V_a,off
      - 1.0 mV
      -
@@ -155,15 +157,15 @@ A part whose core has lost gain reads a low G_t with healthy rises at both taps.
 fault with R_F's base at half its length is an example. The model's gain at 2.4 GHz drops
 from 15.86 to 13.15 dB at tt, and the transistors' from 15.57 to 12.86 dB (model bench at tt
 on the patched copy, commit 6a9d0f2). Such a part still passes the tester, while in
-simulation it missed the noise figure at ss_hot (4.78 dB against 4.5 dB, CI at commit
-96ac588). The test mode screens gain, not noise.
+simulation it missed the noise figure at ss_hot (4.79 dB against 4.5 dB, the planted faults
+of the CI run at commit cdd099d). The test mode screens gain, not noise.
 
 The other signatures below are worked from the circuit and have not been simulated. A core
 with no bias (an open ibp, a stuck start-up) should read a G_t near or below 0 dB. A
 detector that does not switch (tm_sel stuck, an open select line) reads the same tap twice,
 so G_t sits near 0 dB. A dead detector or an open det_out leaves both rises near zero and
 fails the floors. A tap path that has lost its coupling capacitor gives a tiny rise at that
-tap, and at tap a that drives G_t far above 16 dB.
+tap, and at tap a that drives G_t far above 15.6 dB.
 
 Trim
 ----
@@ -173,11 +175,14 @@ in lna_ctrl holds code 3 after power-up or a pulse on rst_n, so the G_t above is
 3. A higher code gives a higher R_F and a higher ratio. The search reads the detector alone
 and takes at most three readings:
 
-1. Estimate the ratio as r = G_t - E, with E = -0.196 dB, the mean of G_t less the ratio at
-   code 3 over the five corners (testmode bench, ``signoff sim`` at commit 0ae0fdb).
-2. Take the first step from the model: c1 = 3 - round((r - T) / s), with T = 14.46 dB and s =
-   0.126 dB a code (the model bench at tt, same commit), held within 0 to 15. If c1 is 3,
-   stop.
+1. Estimate the ratio as r = G_t - E, with E = +0.056 dB, the mean of G_t less the ratio at
+   code 3 over ten mismatch samples at each of the five corners (testmode bench, ``signoff
+   sim`` at commit 12165c0, every block extracted). The fifty testmode runs of the CI run at
+   commit cdd099d give the same mean, +0.056 dB.
+2. Take the first step from the model: c1 = 3 - round((r - T) / s), with T = 14.26 dB and s =
+   0.124 dB a code, held within 0 to 15. T is taken in the Gain trim section of the document
+   datasheet, and s is the model bench's step at tt (``signoff sim`` at commit b1ac1ea, and
+   0.124 dB again in the CI run at commit cdd099d). If c1 is 3, stop.
 3. Write c1: rst_n high, trim_d = c1 and trim_we high across one rising edge of clk at no
    more than 50 MHz, every input changed on a falling edge. Wait at least 1 us and read G_t
    again (the four readings of steps 1 to 4 above).
@@ -198,41 +203,44 @@ and takes at most three readings:
    * - tt
      - 2
      - 2
-     - 14.35 dB
-     - 14.25 dB
-     - -0.03 dB
+     - 14.40 dB
+     - 14.30 dB
+     - -0.02 dB
    * - ss_hot
      - 3
-     - 1
-     - 14.41 dB
-     - 14.27 dB
-     - +0.02 dB
+     - 0
+     - 14.54 dB
+     - 14.33 dB
+     - -0.04 dB
    * - ss_cold
      - 2
      - 0
-     - 14.68 dB
-     - 14.47 dB
-     - +0.23 dB
+     - 14.63 dB
+     - 14.41 dB
+     - +0.25 dB
    * - ff_cold
-     - 2
+     - 3
      - 6
      - 13.87 dB
-     - 14.26 dB
-     - +0.00 dB
+     - 14.28 dB
+     - -0.00 dB
    * - ff_hot
      - 2
      - 15
-     - 12.61 dB
-     - 14.21 dB
-     - -0.23 dB
+     - 12.65 dB
+     - 14.14 dB
+     - -0.25 dB
 
-These runs come from the trim bench in the CI run at commit 96ac588, which does exactly these
-steps on the whole circuit at each corner. With mismatch, ten samples at ff_cold keep a code
-from 3 to 7 and land within -0.45 to +0.07 dB of T; at ss_cold three of ten land 0.51 to 0.60
-dB over T (document datasheet, Gain trim).
+These runs come from the trim bench in the CI run at commit cdd099d, which does exactly these
+steps on the whole circuit at each corner, every block extracted. Its readings at a written
+code simulate the decode with its flip-flops as tie cells holding that code, as the readings
+at the reset code do, and the clocked write through the register is simulated for the code
+kept. With mismatch, ten samples at ff_cold keep code 6 or 7 and land within -0.04 to
++0.08 dB of T, and ten at ss_cold keep code 0 or 1 and land within +0.15 to +0.38 dB of T
+(document datasheet, Gain trim).
 
-Window. A part whose ratio is within 0.5 dB of T reads G_t between T + e_min - 0.5 = 13.29 dB
-and T + e_max + 0.5 = 15.26 dB after the trim, with e from -0.67 to +0.30 dB as above. The
+Window. A part whose ratio is within 0.5 dB of T reads G_t between T + e_min - 0.5 = 13.61 dB
+and T + e_max + 0.5 = 14.95 dB after the trim, with e from -0.15 to +0.19 dB as above. The
 model's step only sets where the search starts, so its error costs a reading, not accuracy.
 The tester logs the code kept and its reading. A part outside the window at a code other
 than 0 or 15 points at a trim that did not take (the register not written, or a leg of the
