@@ -101,9 +101,9 @@ finger, and the decode and trim register as the routed netlist of kit cells, eac
 from the kit's own layout. The last column says what was simulated: the whole circuit (the
 amplifier with its decode and register), the detector alone with sources at its taps that
 stand in for rf_in and rf_out (the detector bench), or the model less the whole circuit in
-the same run. With every block
-extracted, signoff no longer marks the rows as met on the schematic. Its spec check passes 48
-of 49 items and leaves one open, the detector's rise at tap a.
+the same run. With every block extracted, signoff no longer marks the rows as met on the
+schematic. Its spec check passes 48 of 49 items and leaves one open, the detector's rise at
+tap a.
 
 .. list-table::
    :header-rows: 1
