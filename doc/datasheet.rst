@@ -438,7 +438,7 @@ and 14.9 ohm at the top). The largest departure of one step from the mean step i
 0.40 LSB over the five corners at 1 MHz, 0.34 to 0.44 LSB at 2.4 GHz, and 0.38 to 0.44 LSB
 over ten mismatch samples at tt.
 
-The target of the trim is the tester's own figure, the ratio |V(rf_out)/V(rf_in)| at 2.4
+The target of the trim is the tester's own figure, the ratio \|V(rf_out)/V(rf_in)\| at 2.4
 GHz, at 14.26 dB, midway between the highest ratio at code 0 (ss_cold, 14.507 dB) and the
 lowest at code 15 (ff_hot, 14.007 dB). Those two figures come from the trim_ends bench at the
 five corners with every block extracted (``signoff sim`` at commit b1ac1ea, the run named
