@@ -5,7 +5,7 @@ import math
 import pytest
 
 from measure.command import BenchError
-from measure.trim import (RESET_CODE, SearchError, bits, final_state, flop_state_nodes, main, nodesets,
+from measure.trim import (RESET_CODE, SearchError, bits, held_at, final_state, flop_state_nodes, main, nodesets,
                           opened_loop, reading_gain_db, search, subcircuits)
 
 
@@ -177,3 +177,29 @@ def test_unknown_task_is_refused(capsys):
     assert main(["calibrate"]) == 2
     assert main(["ends", "search"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+HELD = """.subckt lna_ctrl t0 t1 t2 t3 vdd vss
+x_05_ net7 vss vss vdd vdd net11 sky130_fd_sc_hd__inv_1
+xt_0___DFFE_PN1P_ vss vss vdd vdd net5 open_t_0___DFFE_PN1P__LO sky130_fd_sc_hd__conb_1
+xt_1___DFFE_PN1P_ vss vss vdd vdd net6 open_t_1___DFFE_PN1P__LO sky130_fd_sc_hd__conb_1
+xt_2___DFFE_PN0P_ vss vss vdd vdd open_t_2___DFFE_PN0P__HI net7 sky130_fd_sc_hd__conb_1
+xt_3___DFFE_PN0P_ vss vss vdd vdd open_t_3___DFFE_PN0P__HI net8 sky130_fd_sc_hd__conb_1
+.ends
+"""
+
+
+def test_held_at_the_reset_code_is_the_held_netlist():
+    assert held_at(RESET_CODE, HELD) == HELD
+
+
+def test_held_at_moves_each_bit_to_its_tie_output():
+    ties = [line.split()[5:7] for line in held_at(6, HELD).splitlines() if "conb_1" in line]
+    assert ties == [["open_t_0___DFFE_PN1P__HI", "net5"], ["net6", "open_t_1___DFFE_PN1P__LO"],
+                    ["net7", "open_t_2___DFFE_PN0P__LO"], ["open_t_3___DFFE_PN0P__HI", "net8"]]
+
+
+def test_held_at_refuses_a_netlist_without_every_tie():
+    with pytest.raises(BenchError):
+        held_at(6, HELD.replace("xt_3___", "xu_3___"))
+

@@ -1,4 +1,4 @@
-* wilmatch-lna test-mode reading at a trim code held by nodesets on the register, tone on and off at each tap
+* wilmatch-lna test-mode reading at a trim code that the register holds, tone on and off at each tap
 .csparam supply={vdd}
 .include spice/lna_top.spice
 .include build/spice/lna_ctrl.spice
