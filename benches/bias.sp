@@ -4,7 +4,8 @@ lna_bias testbench: start-up from a supply ramp, settled bias, ripple from vdd
 
 vdd vdd 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd})
 
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low and pd_n on the supply, as lna_ctrl drives them with en high through the ramp
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 
 * buffer sink, 70 units of the vbn diode
 vbuf sink 0 0.45

@@ -1,8 +1,10 @@
 * lna_buffer alone: gain from the core's output into the mixer input at 2.5 GHz
 .param vdd=1.8
 vdd vdd 0 {vdd}
-xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low: the block runs
+xisolator vdd vdd_lna 0 0 lna_isolator
+* pd low and pd_n at vdd: the reference runs
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 
 * the core's draw on vdd_lna and the PMOS diode that ibp pulls from
 rcore_load vdd_lna 0 160

@@ -11,7 +11,8 @@ vdd vdd 0 {vdd}
 vlna vdd_lna 0 {vdd-0.37}
 vlna_buffer vdd_lna_buffer 0 {vdd-0.37}
 
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low and pd_n at vdd: the reference runs
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 
 * R_F bank at the reset code 0011, its switch gates driven through 1 kohm as the register does
 rt_n0 t_n0 0 1k

@@ -1,7 +1,8 @@
 * lna_isolator alone: drop and supply rejection into the core and buffer load
 .param vdd=1.8
 vdd vdd 0 dc {vdd} ac 1
-xisolator vdd vdd_lna 0 lna_isolator
+* pd low: the block runs
+xisolator vdd vdd_lna 0 0 lna_isolator
 
 * core and buffer together draw about 12.6 mA from 1.43 V at tt
 rload vdd_lna 0 113

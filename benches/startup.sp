@@ -5,6 +5,7 @@
 .include build/spice/lna_ctrl.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
+* en tied to the supply, so the part wakes as the supply ramps
 vtm_en tm_en_drive 0 0
 rtm_en tm_en_drive tm_en 1k
 vtm_sel tm_sel_drive 0 0
@@ -23,7 +24,7 @@ vtone_start tone_start 0 pulse(0 1 29.96u 10p 10p 1 2)
 rtone_start tone_start 0 1k
 vpacer pacer 0 pulse(0 1 29.9995u 10p 10p 5p 50p)
 rpacer pacer 0 1k
-xtop rf_in rf_out det_out tm_en tm_sel clk rst_n trim_we trim_d0 trim_d1 trim_d2 trim_d3 vdd 0 lna_top
+xtop rf_in rf_out det_out vdd tm_en tm_sel clk rst_n trim_we trim_d0 trim_d1 trim_d2 trim_d3 vdd 0 lna_top
 cmixer rf_out 0 300f
 ctester det_out 0 10p
 

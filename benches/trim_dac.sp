@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 
 * bias from its schematic netlist, which the deck reads itself, as benches/core.sp does
 .include build/xschem/lna_bias.spice
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low and pd_n at vdd: the reference runs
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 vlna vdd_lna 0 {vdd-0.37}
 
 * switch gates through 1 kohm, as the register drives them

@@ -10,9 +10,9 @@ import sys
 from pathlib import Path
 
 # subcircuit port order, fixed because lna_top instantiates it, with bit k of a bus as NAMEk
-PORTS = (["tm_en", "tm_sel", "clk", "rst_n", "trim_we"] + [f"trim_d{bit}" for bit in range(4)]
+PORTS = (["en", "tm_en", "tm_sel", "clk", "rst_n", "trim_we"] + [f"trim_d{bit}" for bit in range(4)]
          + ["det_en", "sel_a", "sel_a_n", "sel_b", "sel_b_n"]
-         + [f"t{bit}" for bit in range(4)] + [f"t_n{bit}" for bit in range(4)])
+         + [f"t{bit}" for bit in range(4)] + [f"t_n{bit}" for bit in range(4)] + ["pd", "pd_n"])
 WIRE = "sky130_fd_pr__res_generic_m1"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

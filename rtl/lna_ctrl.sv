@@ -1,7 +1,10 @@
 // Test-mode decode and the gain trim register
 //
-// The decode is combinational, with det_en following tm_en and tm_sel closing tap a or
-// tap b only while tm_en is high. The trim register loads trim_d on a rising clk while
+// The decode is combinational. en high runs the amplifier; en low powers it down, with pd
+// high and pd_n low pulling the isolator's gate and the reference's mirror gates to their
+// rails in the analog blocks. det_en follows tm_en while en is high, and tm_sel closes tap a
+// or tap b only while both are high, so with en low the detector and both taps are off
+// whatever tm_en says. The trim register loads trim_d on a rising clk while
 // trim_we is high and drives the code t and its complement t_n, whose bits close the legs of
 // the R_F bank in the core. rst_n low forces code 0011 at once, which gives the untrimmed R_F,
 // and a two-flop synchronizer releases the register on the second rising clk after rst_n
@@ -11,6 +14,7 @@
 `default_nettype none
 
 module lna_ctrl (
+    input  wire        en,
     input  wire        tm_en,
     input  wire        tm_sel,
     input  wire        clk,
@@ -23,13 +27,20 @@ module lna_ctrl (
     output wire        sel_b,
     output wire        sel_b_n,
     output logic [3:0] t,
-    output wire  [3:0] t_n
+    output wire  [3:0] t_n,
+    output wire        pd,
+    output wire        pd_n
 );
 
-    // tm_en low holds both taps open, also while tm_sel is still unknown or floating
-    assign det_en  = tm_en;
-    assign sel_a   = tm_en & ~tm_sel;
-    assign sel_b   = tm_en & tm_sel;
+    // power-down: the register is on vdd and not reset by it, so a part keeps its trim code
+    assign pd   = ~en;
+    assign pd_n = en;
+
+    // en or tm_en low holds both taps open, also while tm_sel is still unknown or floating
+    wire test = en & tm_en;
+    assign det_en  = test;
+    assign sel_a   = test & ~tm_sel;
+    assign sel_b   = test & tm_sel;
     assign sel_a_n = ~sel_a;
     assign sel_b_n = ~sel_b;
 

@@ -11,6 +11,8 @@ C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=vbb}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=vbn}
 C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=vdn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=ibp}
+C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=pd}
+C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=pd_n}
 T {Constant-gm core} 0 -700 0 0 0.5 0.5 {}
 T {Drawn in layout/lna_bias.tcl; every unit of W 40 or W 20 is drawn as two fingers, which LVS merges} 0 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M3 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -63,10 +65,10 @@ T {about 2.4 kohm, sets 25 uA with K = 4; W 1.41 L 9.05 reads 2362 ohm at tt wit
 T {Start-up} 0 100 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M15 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l33 lab=pd}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l34 lab=sp}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l35 lab=vdd}
-T {W 0.42 L 10, two in series keep the pull-up under 1 uA; drawn apart in their own n-well} 60 270 0 0 0.3 0.3 {}
+T {W 0.42 L 10, two in series keep the pull-up under 1 uA; drawn apart in their own n-well; gate on pd, so the pull-up is off in power-down and starts the loop again when en rises} 60 270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M16 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l36 lab=sp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l37 lab=vss}
@@ -183,3 +185,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1700 0 0 {name=C2 model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 1500 1670 0 0 {name=l108 lab=vbb}
 C {devices/lab_pin.sym} 1500 1730 0 0 {name=l109 lab=vss}
 T {about 4 pF against ripple from vdd, four units as C1} 1560 1720 0 0 0.3 0.3 {}
+
+T {Power-down} 0 2200 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M19 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l111 lab=pd_n}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l112 lab=pg}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l113 lab=vdd}
+T {W 1 L 0.5 pulls pg to vdd with pd_n low, so every PMOS mirror output is off; about 2.5 pF of mirror gates in well under 1 us} 60 2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2400 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2370 0 1 {name=l114 lab=ng}
+C {devices/lab_pin.sym} 480 2400 0 0 {name=l115 lab=pd}
+C {devices/lab_pin.sym} 520 2430 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 520 2400 0 1 {name=l117 lab=vss}
+T {W 1 L 0.5 pulls ng to vss with pd high, so the ibp sink and the reference's NMOS are off; about 1.6 pF of gates} 560 2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2400 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2370 0 1 {name=l118 lab=su}
+C {devices/lab_pin.sym} 980 2400 0 0 {name=l119 lab=pd}
+C {devices/lab_pin.sym} 1020 2430 0 1 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 1020 2400 0 1 {name=l121 lab=vss}
+T {W 1 L 0.5 holds su low with pd high, so M18 cannot pull pg low against M19; released, it lets the pull-up start the loop} 1060 2420 0 0 0.3 0.3 {}

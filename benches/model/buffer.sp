@@ -1,8 +1,10 @@
 * lna_buffer from the core's output into the mixer input, for the model
 
 vdd vdd 0 {vdd}
-xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low: the block runs
+xisolator vdd vdd_lna 0 0 lna_isolator
+* pd low and pd_n at vdd: the reference runs
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 
 * R_F bank at the reset code 0011
 rt_n0 t_n0 0 1k

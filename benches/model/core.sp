@@ -1,8 +1,10 @@
 * lna_core two-port seen from the gate, for the model
 
 vdd vdd 0 {vdd}
-xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low: the block runs
+xisolator vdd vdd_lna 0 0 lna_isolator
+* pd low and pd_n at vdd: the reference runs
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 
 * R_F bank at the model bench's trim_code, each t_n the complement of its bit through 1 kohm,
 * as the register drives it

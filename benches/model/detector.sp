@@ -2,8 +2,10 @@
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
-xisolator vdd vdd_lna 0 lna_isolator
-xbias vdd 0 vcas vbb vbn vdn ibp lna_bias
+* pd low: the block runs
+xisolator vdd vdd_lna 0 0 lna_isolator
+* pd low and pd_n at vdd: the reference runs
+xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
 xcore core_in core_out core_out vcas ibp vdd_lna 0 t_n0 t_n1 t_n2 t_n3 lna_core
 rt_n0 t_n0 0 1k
 rt_n1 t_n1 0 1k
