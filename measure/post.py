@@ -76,6 +76,15 @@ def post_gain(folder):
     return [("gain_db", min(gain for _, gain in figures))] + figures
 
 
+def post_wake(folder):
+    gains = {}
+    for name in ("wake", "settled"):
+        time, emf, out, start, stop = _read_tone(folder / f"tone_{name}.dat")
+        gains[name] = metrics.tone_gain_db(time, emf, out, TONE_HZ, start, stop)
+    return [("wake_db", gains["wake"] - gains["settled"]),
+            ("gain_wake_db", gains["wake"]), ("gain_settled_db", gains["settled"])]
+
+
 def post_p1db(folder):
     points = []
     for path in _files(folder, "level*.dat"):
@@ -99,6 +108,7 @@ KINDS = {
     "stability": post_stability,
     "gain": post_gain,
     "p1db": post_p1db,
+    "wake": post_wake,
 }
 
 

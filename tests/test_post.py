@@ -231,6 +231,22 @@ def test_gain_short_record_fails(tmp_path):
     assert_fails(run_post("gain", tmp_path), "outside the data")
 
 
+# Wake
+
+def test_wake_is_gain_less_settled_gain(tmp_path):
+    write_wrdata(tmp_path / "tone_wake.dat", "time", tone_record(13.7, 0.02, seed=3))
+    write_wrdata(tmp_path / "tone_settled.dat", "time", tone_record(14.0, 0.02, seed=4))
+    values = figures(run_post("wake", tmp_path))
+    assert values["wake_db"] == pytest.approx(-0.3, abs=4e-4)
+    assert values["gain_wake_db"] == pytest.approx(13.7, abs=2e-4)
+    assert values["gain_settled_db"] == pytest.approx(14.0, abs=2e-4)
+
+
+def test_wake_without_settled_run_fails(tmp_path):
+    write_wrdata(tmp_path / "tone_wake.dat", "time", tone_record(13.7, 0.02, seed=3))
+    assert_fails(run_post("wake", tmp_path), "tone_settled.dat")
+
+
 # Compression
 
 def write_levels(folder, levels, gains, order_seed=5):
