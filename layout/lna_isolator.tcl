@@ -23,7 +23,8 @@ proc place {name x y device args} {
     select clear
 }
 
-# floorplan: caps in two rows at the south, the native above the vdd_lna caps, R1 above the gate cap
+# floorplan: caps in two rows at the south, the native above the vdd_lna caps, R1 above the gate cap,
+# the power-down switches east of R1 (M2 by its top end, M3 over the gate strip)
 set column 33.06
 set col0 20.0
 set row_low 22.0
@@ -36,6 +37,10 @@ set xr 50.0
 set yr 84.0
 set width 304.6
 set height 100.1
+set xm2 59.5
+set ym2 93.0
+set xm3 57.5
+set ym3 74.0
 
 # devices
 place c1 [expr {$col0 + $column}] [expr {$row_low + 15.8}] \
@@ -48,6 +53,8 @@ place m1 $xn $yn sky130_fd_pr__nfet_03v3_nvt \
     w 10 l $length nf 200 guard 1 topc 0 botc 1
 place r1 $xr $yr sky130_fd_pr__res_high_po_0p35 \
     l 20.26 nx 11 snake 1 guard 1
+place m2 $xm2 $ym2 sky130_fd_pr__pfet_01v8 w 2 l 0.5 nf 1 topc 1 botc 0
+place m3 $xm3 $ym3 sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 1 botc 0
 
 # vss ring of substrate contacts
 foreach {x1 y1 x2 y2} [list 0 0 $width 0.8  0 [expr {$height - 0.8}] $width $height \
@@ -117,13 +124,18 @@ rect via2 [expr {$sx1 + 0.2}] [expr {$yn - 4.6}] [expr {$sx2 - 0.2}] [expr {$yn 
 rect m3 $xleft [expr {$yn + 0.5}] $xright $height
 rect via2 [expr {$sx1 + 0.2}] [expr {$yn + 3.0}] [expr {$sx2 - 0.2}] [expr {$yn + 4.7}]
 
-# R1 top end to vdd
+# rt: R1 top end to the drain of M2 (west stripe)
 rect mcon [expr {$xr + 4.065}] [expr {$yr + 8.0}] [expr {$xr + 4.235}] [expr {$yr + 9.85}]
-rect m1 [expr {$xr + 3.9}] [expr {$yr + 7.8}] [expr {$xr + 4.4}] [expr {$yr + 12.4}]
-rect m1 [expr {$xr + 3.9}] [expr {$yr + 11.2}] [expr {$xr + 5.0}] [expr {$yr + 12.4}]
-rect m2 [expr {$xr + 3.8}] [expr {$yr + 11.2}] [expr {$xr + 7.2}] [expr {$yr + 12.4}]
-rect via1 [expr {$xr + 4.0}] [expr {$yr + 11.35}] [expr {$xr + 4.9}] [expr {$yr + 12.25}]
-rect via2 [expr {$xr + 5.4}] [expr {$yr + 11.35}] [expr {$xr + 7.0}] [expr {$yr + 12.25}]
+rect m1 [expr {$xr + 3.9}] [expr {$yr + 7.8}] [expr {$xr + 4.4}] [expr {$yr + 10.0}]
+rect m1 [expr {$xr + 3.9}] [expr {$ym2 - 0.8}] [expr {$xm2 - 0.28}] [expr {$ym2 - 0.4}]
+
+# M2 source and n-well ring to vdd, up to the met3 sheet
+rect m1 [expr {$xm2 + 0.28}] [expr {$ym2 - 0.8}] [expr {$xm2 + 2.2}] [expr {$ym2 + 0.4}]
+rect mcon [expr {$xm2 + 0.88}] [expr {$ym2 - 1.4}] [expr {$xm2 + 1.05}] [expr {$ym2 + 1.4}]
+rect m1 [expr {$xm2 + 0.82}] [expr {$ym2 - 1.46}] [expr {$xm2 + 1.11}] [expr {$ym2 + 1.46}]
+rect via1 [expr {$xm2 + 1.4}] [expr {$ym2 - 0.7}] [expr {$xm2 + 2.1}] [expr {$ym2 + 0.3}]
+rect m2 [expr {$xm2 + 1.3}] [expr {$ym2 - 0.8}] [expr {$xm2 + 3.7}] [expr {$ym2 + 0.4}]
+rect via2 [expr {$xm2 + 2.5}] [expr {$ym2 - 0.65}] [expr {$xm2 + 3.5}] [expr {$ym2 + 0.25}]
 
 # gate: R1 bottom end, native gate strip and the C1 bus
 set gy1 [expr {$yn - 5.6}]
@@ -146,6 +158,19 @@ rect mcon [expr {$xg - 0.085}] [expr {$yn - 3.5}] [expr {$xg + 0.085}] [expr {$y
 rect m1 [expr {$xg - 0.145}] [expr {$yn - 3.56}] [expr {$xg + 0.145}] [expr {$yn + 3.56}]
 rect m1 [expr {$xg - 0.145}] [expr {$yn - 1.0}] [expr {$width - 2.0}] [expr {$yn + 1.0}]
 
+# M3: drain down to the gate strip, source and p-tap ring west to R1's guard ring
+rect m1 [expr {$xm3 + 0.28}] [expr {$gy2 - 0.1}] [expr {$xm3 + 0.51}] [expr {$ym3 + 0.345}]
+rect mcon [expr {$xm3 - 1.05}] [expr {$ym3 - 0.6}] [expr {$xm3 - 0.88}] [expr {$ym3 + 0.3}]
+rect mcon [expr {$xr + 4.805}] [expr {$ym3 - 0.6}] [expr {$xr + 4.975}] [expr {$ym3 + 0.3}]
+rect m1 [expr {$xr + 4.745}] [expr {$ym3 - 0.66}] [expr {$xm3 - 0.28}] [expr {$ym3 + 0.345}]
+
+# pd: one met2 line from the north edge down past both gates
+rect m2 [expr {$xm3 - 0.2}] [expr {$ym3 + 2.1}] [expr {$xm3 + 0.2}] $height
+rect m1 [expr {$xm3 - 0.23}] [expr {$ym3 + 0.505}] [expr {$xm3 + 0.23}] [expr {$ym3 + 2.6}]
+rect via1 [expr {$xm3 - 0.13}] [expr {$ym3 + 2.2}] [expr {$xm3 + 0.13}] [expr {$ym3 + 2.46}]
+rect m1 [expr {$xm3 - 0.3}] [expr {$ym2 + 1.025}] [expr {$xm2 + 0.23}] [expr {$ym2 + 1.4}]
+rect via1 [expr {$xm3 - 0.13}] [expr {$ym2 + 1.08}] [expr {$xm3 + 0.13}] [expr {$ym2 + 1.34}]
+
 # ports and the probed gate net
 box 140um 95um 150um 98um
 label vdd c metal3
@@ -156,6 +181,9 @@ port make 2
 box 10um 0.2um 20um 1.8um
 label vss c metal1
 port make 3
+box [expr {$xm3 - 0.2}]um [expr {$height - 1.0}]um [expr {$xm3 + 0.2}]um ${height}um
+label pd c metal2
+port make 4
 box 70um ${gy1}um 75um ${gy2}um
 label gate c metal1
 
