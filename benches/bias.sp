@@ -1,11 +1,17 @@
-lna_bias testbench: start-up from a supply ramp, settled bias, ripple from vdd
+lna_bias testbench: start-up from a supply ramp, settled bias, ripple from vdd, power-down and wake
 .param vdd=1.8
 .param tramp=10u
+.param asleep=0
+.param twake=1u
 
-vdd vdd 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd})
+vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd * asleep} {tramp} {vdd})
 
-* pd low and pd_n on the supply, as lna_ctrl drives them with en high through the ramp
-xbias vdd 0 vcas vbb vbn vdn ibp 0 vdd lna_bias
+* pd and pd_n as lna_ctrl drives them from vdd. With asleep = 0 they stay at 0 and vdd through the
+* ramp; with asleep = 1 the supply is up from the DC solve, pd is high until twake, then falls
+vdown down 0 pwl(0 {asleep} {twake} {asleep} {twake + 10n} 0)
+bpd pd 0 v = v(vdd) * v(down)
+bpdn pd_n 0 v = v(vdd) * (1 - v(down))
+xbias vdd 0 vcas vbb vbn vdn ibp pd pd_n lna_bias
 
 * buffer sink, 70 units of the vbn diode
 vbuf sink 0 0.45
@@ -83,5 +89,21 @@ let startup_1ms = ibp_1ms_ua gt 50
 echo "ibp_1ms_ua = $&ibp_1ms_ua"
 echo "idd_1ms_ua = $&idd_1ms_ua"
 echo "startup_1ms = $&startup_1ms"
+
+* power-down from the DC solve, then wake at twake
+alterparam asleep=1
+reset
+tran 10n 3u 0 10n
+meas tran ilna_pd avg i(vlna) from=0.5u to=1u
+meas tran isupply_pd avg i(vdd) from=0.5u to=1u
+meas tran ilna_wake find i(vlna) at=3u
+let pd_ibp_na = -ilna_pd*1e9
+let pd_idd_na = -isupply_pd*1e9
+let wake_ibp_ua = -ilna_wake*1e6
+let wake = wake_ibp_ua gt 50
+echo "pd_ibp_na = $&pd_ibp_na"
+echo "pd_idd_na = $&pd_idd_na"
+echo "wake_ibp_ua = $&wake_ibp_ua"
+echo "wake = $&wake"
 .endc
 .end

@@ -276,15 +276,16 @@ vwire m3 60.395 56.3 59.32 0.4
 hwire m3 60.195 66.055 59.12 0.4
 vwire m3 65.855 58.92 66.62 0.4
 
-# start-up pair in its own n-well, gates on vss
+# start-up pair in its own n-well, M15 gate on pd, M16 gate on vss
 rect nwell 63.2 65.4 77.2 69.4
 tap n 63.5 66.0 64.3 68.6
 via1 63.9 68.6
 device pfet_01v8 M15 71.0 68.0 5.47 0.53 {w 0.42 l 10 nf 1 topc 0}
 device pfet_01v8 M16 71.0 66.6 5.47 0.7 {w 0.42 l 10 nf 1 botc 0}
-rect m1 66.2 66.835 75.8 67.765
-via12 71.0 67.3
-vwire m3 71.0 53.8 67.5 0.4
+rect m1 66.2 66.835 75.8 67.065
+rect m1 66.2 67.535 75.8 67.765
+via12 71.0 66.95
+vwire m3 71.0 53.8 67.15 0.4
 via2 71.0 54.0
 # sp: M15 drain to M16 source, round the east end of the gate bars
 rect m1 76.03 67.97 76.9 68.39
@@ -293,6 +294,36 @@ rect m1 76.6 66.21 76.9 68.39
 rect m1 65.74 67.97 65.97 68.73
 via1 65.855 68.6
 via12 65.855 66.42
+
+# Power-down switches
+
+# M19, pg to vdd, in a tongue of the start-up well so that its tap serves both
+rect nwell 63.2 62.4 65.2 65.6
+device pfet_01v8 M19 64.105 63.4 0.72 0.905 {w 1 l 0.5 nf 1 topc 0} 1
+rect m1 63.9 63.68 64.3 66.1
+rect m1 63.94 60.0 64.26 63.12
+via1 64.1 60.0
+hwire m1 62.0 63.4 63.4 0.26
+via12 62.0 63.4
+vwire m3 62.0 63.2 $height 0.6
+
+# M21 on su and M20 on ng, sources straight down to the tap row
+device nfet_01v8 M21 67.2 55.8 0.54 0.785 {w 1 l 0.5 nf 1 botc 0}
+device nfet_01v8 M20 69.4 55.8 0.54 0.785 {w 1 l 0.5 nf 1 botc 0}
+rect m1 67.48 52.4 67.71 55.3
+rect m1 68.89 52.4 69.12 55.3
+via12 66.805 55.645
+hwire m3 65.655 67.005 55.645 0.4
+vwire m3 65.855 55.445 59.12 0.4
+via1 69.795 55.645
+vwire m2 69.795 55.645 58.0 0.32
+hwire m2 60.0 69.955 58.0 0.5
+
+# pd: both switch gates and M15
+rect m1 66.97 56.305 69.63 56.535
+via12 68.3 56.42
+via12 68.3 67.65
+vwire m3 68.3 56.22 $height 0.6
 
 # East side, upper
 
@@ -355,6 +386,8 @@ pin vbb m3 33.1 92.4 33.7 93.0 4
 pin vbn m3 12.7 92.4 13.3 93.0 5
 pin vdn m3 16.1 92.4 16.7 93.0 6
 pin ibp m3 19.5 92.4 20.1 93.0 7
+pin pd m3 68.0 92.4 68.6 93.0 8
+pin pd_n m3 61.7 92.4 62.3 93.0 9
 
 box 65.655um 62.0um 66.055um 62.4um
 label su c m3
