@@ -18,12 +18,15 @@ rtm_sel tm_sel_drive tm_sel 1k
 vsource emf 0 dc 0 sin(0 20m 2.4e9 9.9u)
 rsource emf rf_in 50
 
-* Step pacers, as in the startup bench: one edge marks the tone's start, and a breakpoint every
-* 50 ps over the window gives the Fourier fit enough samples a period.
+* Step pacers. One edge marks the tone's start, from which the truncation-error control keeps
+* about 55 ps steps, under the 8 samples a period that the Fourier fit needs. Over the window a
+* 6 GHz sine on its own RC holds the steps near 25 ps; a pulse pacer would put a breakpoint at
+* each corner, and the cut in step after every breakpoint costs about ten times the points.
 vtone_start tone_start 0 pulse(0 1 9.9u 10p 10p 1 2)
 rtone_start tone_start 0 1k
-vpacer pacer 0 pulse(0 1 10.0995u 10p 10p 5p 50p)
-rpacer pacer 0 1k
+vpacer pacer 0 sin(0 1 6e9 10.0995u)
+rpacer pacer paced 10
+cpacer paced 0 1p
 xtop rf_in rf_out det_out en tm_en tm_sel clk rst_n trim_we trim_d0 trim_d1 trim_d2 trim_d3 vdd 0 lna_top
 cmixer rf_out 0 300f
 ctester det_out 0 10p

@@ -6,14 +6,14 @@ create_clock -name clk -period 20.0 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The tester changes tm_en, tm_sel, trim_we and trim_d on the falling edge of clk, so they
+# The tester changes en, tm_en, tm_sel, trim_we and trim_d on the falling edge of clk, so they
 # are launched half a period before the rising edge that samples them and hold needs no
 # delay cells. The outputs only set switches (det_out is read after the detector's 50 ns
-# settling, and the trim DAC settles well within a period), so they are timed to the
+# settling, and the R_F bank settles well within a period), so they are timed to the
 # falling edge as well, which gives the decode a whole period from input to output. Each
 # side gets 40% of the half period for the wiring beyond our ports, and the switches need
 # no hold time.
-set clocked_inputs [get_ports {tm_en tm_sel trim_we trim_d[*]}]
+set clocked_inputs [get_ports {en tm_en tm_sel trim_we trim_d[*]}]
 set_input_delay -max 4.0 -clock clk -clock_fall $clocked_inputs
 set_input_delay -min 0.3 -clock clk -clock_fall $clocked_inputs
 set_output_delay -max 4.0 -clock clk -clock_fall [all_outputs]
