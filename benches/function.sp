@@ -1,7 +1,10 @@
 * wilmatch-lna whole circuit in transient, -30 dBm tone at 2.4 GHz
 .param vdd=1.8
 .include spice/lna_top.spice
-.include build/spice/lna_ctrl.spice
+
+* rst_n stays low, so the register is simulated held in reset (flow/spice.py), as in the
+* p1db bench; the switching flip-flops cost four fifths of each step
+.include build/spice/lna_ctrl_held.spice
 
 vdd vdd 0 {vdd}
 * en high: the amplifier runs

@@ -2,7 +2,10 @@
 .param vdd=1.8
 .csparam supply={vdd}
 .include spice/lna_top.spice
-.include build/spice/lna_ctrl.spice
+
+* rst_n stays low, so the register is simulated held in reset (flow/spice.py), as in the
+* testmode bench; en reaches pd and pd_n through the routed decode all the same
+.include build/spice/lna_ctrl_held.spice
 
 vdd vdd 0 {vdd}
 * en rises at 100 ns from the powered-down DC solve
@@ -39,8 +42,12 @@ tran 1n 10.104u 10.09u 1u
 let out = v(rf_out)
 wrdata tone_wake.dat emf out
 
-* settled: en high from the DC solve, the same tone and window
+* Settled: en high from the DC solve, the same window, with the tone 40 ns ahead as in the
+* startup bench. Nothing but the input network moves after the tone starts, and at tt the
+* settled gain read with the full 200 ns lead differs by 0.002 dB, for a fifth of the steps.
 alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vsource[sin] = [ 0 20m 2.4e9 10.06u ]
+alter @vtone_start[pulse] = [ 0 1 10.06u 10p 10p 1 2 ]
 tran 1n 10.104u 10.09u 1u
 let out = v(rf_out)
 wrdata tone_settled.dat emf out
