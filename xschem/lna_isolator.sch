@@ -11,11 +11,12 @@ C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=vss}
 C {devices/ipin.sym} -400 -220 0 0 {name=p4 lab=pd}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1
-L=220
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {about 200 kohm with 11 pF puts the filter pole near 70 kHz, so ripple from 10 MHz up is gone from the gate;
+T {about 110 kohm with 11 pF puts the filter pole near 140 kHz, so ripple from 10 MHz up is gone from the gate,
+and the gate recharges within 10 us of en rising (time constant about 1.9 us at ss_hot with M2);
 drawn as one snake of 11 segments} 30 -10 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=rt}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=gate}
