@@ -11,7 +11,7 @@ input, and a square-law detector lets a production tester read the gain as two D
 ```
  vdd ──┬──────────────────────┬────────────────────────────────────────────┐
        │                      │                                            │
- ┌─────┴────────┐ vdd_lna ┌───┴──────┐ vcas vbb vbn vdn ibp           ┌────┴─────┐◄── tm_en, tm_sel
+ ┌─────┴────────┐ vdd_lna ┌───┴──────┐ vcas vbb vbn vdn ibp           ┌────┴─────┐◄── en, tm_en, tm_sel
  │ lna_isolator ├────┬───►│ lna_bias ├───────► the blocks             │ lna_ctrl │◄── clk, rst_n,
  └──────────────┘    │    └──────────┘                                └──┬────┬──┘    trim_we, trim_d
                      │     t_n[3:0] to the R_F bank                      │    │
@@ -126,13 +126,13 @@ transistors.
 
 | cell | ports | what it is |
 |---|---|---|
-| lna_top | rf_in, rf_out, det_out, tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, vdd, vss | pad model (350 fF), series inductor model (3.0 nH, Q of 10 at 2.4 GHz) and the six cells below; `lna_amp` under it keeps out and fb apart for the stability bench |
+| lna_top | rf_in, rf_out, det_out, en, tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, vdd, vss | pad model (350 fF), series inductor model (3.0 nH, Q of 10 at 2.4 GHz) and the six cells below; `lna_amp` under it keeps out and fb apart for the stability bench |
 | lna_core | in, out, fb, vcas, ibp, vdd_lna, vss, t_n0 to t_n3 | drawn: 9 pF DC block, low-V_T M1 of 600 um, cascode M2 of 300 um, R_L 120 ohm, a 3 mA PMOS source mirrored from ibp, and R_F as a 520 ohm base in parallel with four legs of 1, 2, 4 and 8 units of 16.8 kohm, each closed by its t_n through a low-V_T switch: 360 to 520 ohm, 384 ohm at the reset code |
-| lna_isolator | vdd, vdd_lna, vss | drawn: native follower (2 mm, L 0.6 um) with its gate filtered by 220 kohm and 11 pF, 20 pF on vdd_lna |
-| lna_bias | vdd, vss, vcas, vbb, vbn, vdn, ibp | drawn: constant-gm reference with start-up; cascode and buffer gate biases from replicas, mirror gates for the sinks, and the 100 uA ibp sink |
+| lna_isolator | vdd, vdd_lna, vss, pd | drawn: native follower (2 mm, L 0.6 um) with its gate filtered by 110 kohm and 11 pF, 20 pF on vdd_lna; pd high opens the resistor at vdd (M2) and pulls the gate to vss (M3) |
+| lna_bias | vdd, vss, vcas, vbb, vbn, vdn, ibp, pd, pd_n | drawn: constant-gm reference with start-up; cascode and buffer gate biases from replicas, mirror gates for the sinks, and the 100 uA ibp sink; in power-down pg is pulled to vdd, ng and the start-up node to vss, and the start-up's pull-up is off |
 | lna_buffer | in, out, vbb, vbn, vdd_lna, vss | drawn: AC-coupled source follower (1.9 pF, 280 um, 3.4 mA) with its body on its source in an isolated p-well over deep n-well |
 | lna_detector | a, b, det_out, det_en, sel_a, sel_a_n, sel_b, sel_b_n, vdn, vdd, vss | drawn: a 16 fF coupling capacitor on each tap in two identical tap cells, low-V_T tap switches, a squarer and its matched dummy (W 2 um, L 0.25 um) with end dummies, mirrors that subtract the two currents into 41 kohm and 16 fF, and a PMOS follower to det_out |
-| lna_ctrl | tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, det_en, sel_a, sel_a_n, sel_b, sel_b_n, t0 to t3, t_n0 to t_n3, vdd, vss | test-mode decode and the trim register in `rtl/lna_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the OpenROAD flow: with tm_en low both switches are open and the detector is off; the register loads trim_d on a rising clk while trim_we is high, and rst_n low sets code 3 at once; t is the code and t_n, its complement, drives the bank's switches |
+| lna_ctrl | en, tm_en, tm_sel, clk, rst_n, trim_we, trim_d0 to trim_d3, det_en, sel_a, sel_a_n, sel_b, sel_b_n, t0 to t3, t_n0 to t_n3, pd, pd_n, vdd, vss | power-down, test-mode decode and the trim register in `rtl/lna_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the OpenROAD flow: pd is en inverted and pd_n is en; with en or tm_en low both switches are open and the detector is off; the register loads trim_d on a rising clk while trim_we is high, and rst_n low sets code 3 at once; t is the code and t_n, its complement, drives the bank's switches |
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size written beside
 the device. `spice/` holds the levels above them. The drawn blocks are Magic Tcl scripts in
