@@ -34,11 +34,11 @@ set length 0.6
 set finger [expr {$length + 0.29}]
 set half [expr {100 * $finger}]
 set xr 50.0
-set yr 84.0
+set yr 79.0
 set width 304.6
 set height 100.1
 set xm2 59.5
-set ym2 93.0
+set ym2 83.5
 set xm3 57.5
 set ym3 74.0
 
@@ -52,7 +52,7 @@ place c2b [expr {$col0 + 8 * $column}] [expr {$row_low + 31.6}] \
 place m1 $xn $yn sky130_fd_pr__nfet_03v3_nvt \
     w 10 l $length nf 200 guard 1 topc 0 botc 1
 place r1 $xr $yr sky130_fd_pr__res_high_po_0p35 \
-    l 20.26 nx 11 snake 1 guard 1
+    l 10.26 nx 11 snake 1 guard 1
 place m2 $xm2 $ym2 sky130_fd_pr__pfet_01v8 w 2 l 0.5 nf 1 topc 1 botc 0
 place m3 $xm3 $ym3 sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 1 botc 0
 
@@ -125,8 +125,8 @@ rect m3 $xleft [expr {$yn + 0.5}] $xright $height
 rect via2 [expr {$sx1 + 0.2}] [expr {$yn + 3.0}] [expr {$sx2 - 0.2}] [expr {$yn + 4.7}]
 
 # rt: R1 top end to the drain of M2 (west stripe)
-rect mcon [expr {$xr + 4.065}] [expr {$yr + 8.0}] [expr {$xr + 4.235}] [expr {$yr + 9.85}]
-rect m1 [expr {$xr + 3.9}] [expr {$yr + 7.8}] [expr {$xr + 4.4}] [expr {$yr + 10.0}]
+rect mcon [expr {$xr + 4.065}] [expr {$yr + 3.0}] [expr {$xr + 4.235}] [expr {$yr + 4.85}]
+rect m1 [expr {$xr + 3.9}] [expr {$yr + 2.8}] [expr {$xr + 4.4}] [expr {$yr + 5.0}]
 rect m1 [expr {$xr + 3.9}] [expr {$ym2 - 0.8}] [expr {$xm2 - 0.28}] [expr {$ym2 - 0.4}]
 
 # M2 source and n-well ring to vdd, up to the met3 sheet
@@ -140,8 +140,8 @@ rect via2 [expr {$xm2 + 2.5}] [expr {$ym2 - 0.65}] [expr {$xm2 + 3.5}] [expr {$y
 # gate: R1 bottom end, native gate strip and the C1 bus
 set gy1 [expr {$yn - 5.6}]
 set gy2 [expr {$yn - 5.005}]
-rect mcon [expr {$xr - 4.235}] [expr {$yr - 9.85}] [expr {$xr - 4.065}] [expr {$yr - 8.0}]
-rect m1 [expr {$xr - 4.4}] $gy1 [expr {$xr - 3.9}] [expr {$yr - 7.7}]
+rect mcon [expr {$xr - 4.235}] [expr {$yr - 4.85}] [expr {$xr - 4.065}] [expr {$yr - 3.0}]
+rect m1 [expr {$xr - 4.4}] $gy1 [expr {$xr - 3.9}] [expr {$yr - 2.7}]
 rect m1 [expr {$xr - 4.4}] $gy1 [expr {$xn + $half - $finger / 2 + 0.28}] $gy2
 rect m2 71.5 70.0 95.2 72.2
 rect m3 59.5 70.0 83.0 72.2
@@ -150,8 +150,8 @@ rect via2 72.2 70.3 82.5 71.9
 rect via3 60.0 70.3 70.0 71.9
 
 # guard rings of R1 and the native to the vss ring
-rect mcon [expr {$xr - 4.975}] [expr {$yr - 4.0}] [expr {$xr - 4.805}] [expr {$yr + 6.0}]
-rect m1 [expr {$xr - 5.035}] [expr {$yr - 4.06}] [expr {$xr - 4.745}] [expr {$yr + 6.06}]
+rect mcon [expr {$xr - 4.975}] [expr {$yr - 4.0}] [expr {$xr - 4.805}] [expr {$yr + 4.0}]
+rect m1 [expr {$xr - 5.035}] [expr {$yr - 4.06}] [expr {$xr - 4.745}] [expr {$yr + 4.06}]
 rect m1 2.0 [expr {$yr}] [expr {$xr - 4.745}] [expr {$yr + 2.0}]
 set xg [expr {$xn + $half + 0.67}]
 rect mcon [expr {$xg - 0.085}] [expr {$yn - 3.5}] [expr {$xg + 0.085}] [expr {$yn + 3.5}]
