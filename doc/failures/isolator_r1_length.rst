@@ -16,3 +16,7 @@ Fix
 ---
 
 Segments of 20.26 um (``l 20.26 nx 11 snake 1``), which extract as L 220 and match.
+
+The same rule held when R1 was halved to L 110. Eleven segments of 10.26 um
+(11 x 10.26 - 10 x 0.286 = 110.0) extract as L 110 exactly, so the snake keeps its width and
+loses half its height.
