@@ -7,13 +7,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "spice.py"
 
-SUBCKT = (".subckt lna_ctrl tm_en tm_sel clk rst_n trim_we trim_d0 trim_d1 trim_d2 trim_d3 det_en sel_a "
-          "sel_a_n sel_b sel_b_n t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 vdd vss")
+SUBCKT = (".subckt lna_ctrl en tm_en tm_sel clk rst_n trim_we trim_d0 trim_d1 trim_d2 trim_d3 det_en sel_a "
+          "sel_a_n sel_b sel_b_n t0 t1 t2 t3 t_n0 t_n1 t_n2 t_n3 pd pd_n vdd vss")
 
 # the shape of OpenROAD's write_verilog: bus ports, escaped names with a trailing space
 NETLIST = """\
 module lna_ctrl (clk,
     det_en,
+    en,
+    pd,
+    pd_n,
     rst_n,
     sel_a,
     sel_a_n,
@@ -27,6 +30,9 @@ module lna_ctrl (clk,
     trim_d);
  input clk;
  output det_en;
+ input en;
+ output pd;
+ output pd_n;
  input rst_n;
  output sel_a;
  output sel_a_n;
@@ -52,6 +58,8 @@ module lna_ctrl (clk,
  sky130_fd_sc_hd__and2_1 _2_ (.A(tm_en), .B(tm_sel), .X(sel_b));
  sky130_fd_sc_hd__nand2_1 _3_ (.A(tm_en), .B(tm_sel), .Y(sel_b_n));
  sky130_fd_sc_hd__buf_2 output4 (.A(tm_en), .X(det_en));
+ sky130_fd_sc_hd__inv_1 _12_ (.A(en), .Y(pd));
+ sky130_fd_sc_hd__buf_2 output5 (.A(en), .X(pd_n));
  sky130_fd_sc_hd__dfrtp_1 \\reset_sync[1]$_DFF_PN0_  (.CLK(clk),
     .D(rst_n),
     .RESET_B(rst_n),
