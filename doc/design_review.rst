@@ -9,8 +9,8 @@ first circuit, runs of the landed benches found F1 to F4, and a reading of the p
 fifth corner and the drawn core found D1 to D5. A reading of the plan for the bias trim
 found T1 to T4, and the trim's own runs found T5 and T6. The bias trim was then replaced by a
 trim of R_F, whose plan was read the same way and gave U1 to U5. Drawing the buffer and
-the detector, and the runs at the mixed corners before it, found V1 to V8. Each row names
-the run or test that now covers the case.
+the detector, and the runs at the mixed corners before it, found V1 to V8. The power-down's
+own runs found W1 to W4. Each row names the run or test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +335,35 @@ the run or test that now covers the case.
      - Serious
      - Open. The CI run's samples, finger by finger, do not hold such a part.
      - ``trim_error_mismatch`` at ff_cold, whose ten samples would catch it.
+   * - W1
+     - Ten microseconds after en rises, the gain read 0.48 dB under its settled value at
+       ss_hot and 0.45 dB under at ss_cold, against a limit of 0.5 dB. The isolator's gate
+       recharges through R1 and M2 with a time constant of about 3.6 us there, not the
+       plan's 2.4 us, and was still 105 mV low.
+     - Serious
+     - R1 halved to 110 kohm. The filter pole moves to about 140 kHz, and the isolator's
+       rejection at 100 MHz did not move.
+     - ``wake`` at every corner; the planted fault ``bias_startup_tied_off``.
+   * - W2
+     - The flow left pd and pd_n without a timed path, because en had no input delay, and
+       the flow's report refused the run.
+     - Moderate
+     - en is timed as a clocked input like tm_en.
+     - the flow's route, setup and hold rows.
+   * - W3
+     - The plan's example fault, the start-up pull-up gated by pd_n instead of pd, still
+       wakes. While the block is powered down the node between the two pull-up devices
+       charges to vdd, and when en rises that charge lifts su and restarts the reference in
+       about 50 ns.
+     - Moderate
+     - The block's fault is aimed at its power-down current instead, and the wake row's
+       fault ties the pull-up off for good.
+     - ``bias_startup_disabled`` in the bias block's configuration (``bias_pd_idd``);
+       ``bias_startup_tied_off`` (``wake``).
+   * - W4
+     - At ss the kit's model of one device in the routed decode, the hold buffer's
+       pfet_01v8_hvt of W 0.42 um and L 0.5 um, reads about 0.4 uA off current at 85 C
+       against 2 pA at ff. It sets the power-down current at ss_hot.
+     - Minor
+     - None needed. It stays well inside 10 uA, and the typical figure is set elsewhere.
+     - ``pd_current`` at every corner.

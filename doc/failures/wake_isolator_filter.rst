@@ -18,7 +18,8 @@ of gate is also about twice the plan's estimate, so both errors pushed the same 
 Fix
 ---
 
-R1 is halved to L 110 um, so the filter pole moves from about 70 kHz to 140 kHz. The supply
-rows are not affected, because ripple from 10 MHz up is still gone from the gate and C1
-still swamps the native's C_GD. On the schematic the wake row then read -0.022 dB at ss_hot
-and -0.017 dB at ss_cold. A bypass of R1 during wake-up was not needed.
+R1 is halved to L 110 um, so the filter pole moves from about 70 kHz to 140 kHz. Ripple from
+10 MHz up is still gone from the gate, and C1 still swamps the native's C_GD, so the
+isolator's rejection at 100 MHz read the same within 0.001 dB at every corner (its own
+configuration, drawn). With R1 on the schematic the wake row read -0.022 dB at ss_hot and
+-0.017 dB at ss_cold. A bypass of R1 during wake-up was not needed.
