@@ -32,10 +32,16 @@ Pins
      - output
      - 0 to vdd
      - detector reading in test mode, for a DC meter of at least 1 Mohm and at most 10 pF
+   * - en
+     - input
+     - CMOS, 0 or vdd
+     - high runs the amplifier; low powers it down to leakage, with the detector and both taps
+       off whatever tm_en says, while the trim register keeps its code (Modes)
    * - tm_en
      - input
      - CMOS, 0 or vdd
-     - test mode; low in normal operation, which opens both taps and turns the detector off
+     - test mode; low in normal operation, which opens both taps and turns the detector off;
+       ignored while en is low
    * - tm_sel
      - input
      - CMOS, 0 or vdd
@@ -66,6 +72,54 @@ Pins
      - ground
      - 0 V
      - ground and substrate
+
+Modes
+-----
+
+en selects between running and power-down, and tm_en selects test mode while the amplifier
+runs. Nothing in either change needs clk, and en may change at any time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - en
+     - tm_en
+     - What runs
+     - Supply current
+   * - Normal
+     - 1
+     - 0
+     - amplifier; the detector is off and both taps are open
+     - @NORMAL@
+   * - Test
+     - 1
+     - 1
+     - amplifier and detector, tap a or b by tm_sel
+     - @TEST@
+   * - Power-down
+     - 0
+     - x
+     - nothing; every block draws only leakage, and the trim register keeps its code
+     - @PD@
+
+In power-down lna_ctrl drives pd high and pd_n low. The isolator then opens its filter
+resistor at vdd and pulls the native's gate to vss, so vdd_lna falls and the native carries
+only leakage. The bias block pulls its PMOS mirror gate to vdd and its NMOS gate and start-up
+node to vss, and turns its start-up pull-up off. No mirror output then carries current, so
+the core, the buffer's sink and the detector are off as well.
+
+When en falls, vdd_lna collapses within a microsecond, but the native's leakage then charges
+its 20 pF back towards the settled level over tens of milliseconds, so the supply current
+falls slowly: 1 ms after en falls it is @PD_1MS@, and settled it is @PD_SETTLED@. At ss the
+kit's model of one device in the decode, the hold buffer's pfet_01v8_hvt of W 0.42 um and
+L 0.5 um, reads about 0.4 uA of off current at 85 C, which sets the settled figure there.
+
+When en rises, the start-up restarts the reference within about 0.1 us, and vdd_lna follows
+the isolator's gate as it recharges through 110 kohm into 11 pF (a time constant of about
+1.9 us at ss_hot). @WAKE@ A radio that needs the gain within 0.5 dB can therefore start
+receiving 10 us after it raises en. The trim code need not be written again after a
+power-down, only after vdd itself has been off.
 
 Operating conditions
 --------------------

@@ -150,6 +150,40 @@ there, at ff_hot).
      - 20 mV
      -
 
+Power-down
+----------
+
+After the trim, the tester checks that the part powers down and wakes with its code. With
+the tone off and tm_en and tm_sel both high, it drives en low, waits at least 1 ms, and
+measures the supply current. tm_en is held high on purpose, because with en low the decode
+must keep the detector off whatever tm_en says. It then raises en, waits at least 10 us, and
+reads G_t again (the four readings above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Lower limit
+     - Upper limit
+   * - Supply current 1 ms after en falls, at 25 C
+     -
+     - 1 uA
+   * - G_t after the wake, less G_t at the code kept
+     - -0.2 dB
+     - +0.2 dB
+
+The wait matters. When en falls, vdd_lna collapses within a microsecond, and the native's
+leakage then charges its 20 pF back up towards the settled level over tens of milliseconds,
+so the supply current falls slowly: at tt @PD_0U5@ 0.5 us after en falls, @PD_10U@ at 10 us,
+@PD_100U@ at 100 us and @PD_TT@ at 1 ms, against @PD_SETTLED_TT@ settled. At 1 ms the
+current is at most @PD_MAX@ at any corner (power_down bench in the sign-off run of CI at
+commit @RUN@). The 1 uA limit, the typical
+bound of the plan, therefore screens a part in which a bias or a switch still conducts. The
+wake takes under 10 us (the wake row, @WAKE_RANGE@ over the five corners). The second G_t
+catches a part whose start-up does not restart the reference (the planted fault
+``bias_startup_tied_off`` reads the gain 42.5 dB low 10 us after en rises, wake bench at tt)
+or whose register lost its code.
+
 What a failing part looks like
 ------------------------------
 
