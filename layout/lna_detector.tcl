@@ -22,7 +22,7 @@ set reference_p {w 10 l 0.5 nf 1}
 set reference_n {w 5 l 0.5 nf 1}
 set enable_n {w 2 l 0.15 nf 1}
 set pullup_p {w 1 l 0.15 nf 1}
-set standing_p {w 3.6 l 0.5 nf 1}
+set standing_p {w 7.2 l 0.5 nf 1}
 set follower {w 50 l 0.35 nf 5}
 set follower_source {w 10 l 0.5 nf 1 copies 8}
 
@@ -30,7 +30,7 @@ set follower_source {w 10 l 0.5 nf 1 copies 8}
 # segments * (l + 0.13) - 4.29 um for segments of length l, which the
 # isolator's R1 shows too.
 set bias_res {l 54 segments 5}
-set load_res {l 43 segments 5}
+set load_res {l 21.5 segments 5}
 
 # Floor plan
 set gap 1.5

@@ -471,11 +471,11 @@ C {devices/lab_pin.sym} 1240 440 0 1 {name=l88c sig_type=std_logic lab=vss}
 
 T {low-pass and follower} 1400 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 300 0 0 {name=RL
-L=43
+L=21.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {41 kohm: restores the tap-a reading that the longer squarer and the wider switches took; the smaller offset of M1 against M2 keeps x above the sink's triode edge at every corner} 1430 240 0 0 0.25 0.25 {}
+T {20.5 kohm: half the 41 kohm that gave the largest tap-a reading, because the squarer's offset moved x by 0.17 V rms over mismatch and put one part in ten near the sink's triode edge; halved, x keeps about three sigma to either end of its range at tt and ss_cold, for half the reading} 1430 240 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1400 270 0 1 {name=l89 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l91 sig_type=std_logic lab=vss}
@@ -522,7 +522,7 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l101 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l102 sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MPO
-W=3.6
+W=7.2
 L=0.5
 nf=1
 mult=1
@@ -535,7 +535,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {standing 9 uA into x at tt, so x idles near 0.36 V and either sign of squarer offset stays within the follower's range at 1.62 V} 1840 590 0 0 0.25 0.25 {}
+T {standing 18 uA into x at tt, twice the old 9 uA for half of RL, so x still idles near 0.36 V and either sign of squarer offset stays within the follower's range at 1.62 V} 1840 590 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l121 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l122 sig_type=std_logic lab=x}
