@@ -22,11 +22,11 @@ MAX_READINGS = 3
 # The target sits midway between the highest ratio at code 0 (ss_cold, 14.507 dB) and the
 # lowest at code 15 (ff_hot, 14.007 dB), from the trim_ends bench at the five corners. The
 # error is the mean of testmode's gain_error_db at the reset code over ten mismatch samples
-# at each of the five corners (-0.150 to +0.189 dB, commit 12165c0), and the step is the model
-# bench's at tt. The target and step come from signoff sim runs at commit b1ac1ea. Every
-# block was extracted in all three.
+# at each of the five corners (-0.124 to +0.289 dB, signoff sim at commit ebdf332, with RL
+# halved), and the step is the model bench's at tt. The target and step come from signoff sim
+# runs at commit b1ac1ea. Every block was extracted in all three.
 TARGET_DB = 14.26
-MEAN_READING_ERROR_DB = 0.056
+MEAN_READING_ERROR_DB = 0.066
 FIRST_STEP_DB_PER_CODE = 0.124
 
 
