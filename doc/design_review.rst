@@ -10,7 +10,7 @@ fifth corner and the drawn core found D1 to D5. A reading of the plan for the bi
 found T1 to T4, and the trim's own runs found T5 and T6. The bias trim was then replaced by a
 trim of R_F, whose plan was read the same way and gave U1 to U5. Drawing the buffer and
 the detector, and the runs at the mixed corners before it, found V1 to V8. The power-down's
-own runs found W1 to W4. Each row names the run or test that now covers the case.
+own runs found W1 to W5. Each row names the run or test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -367,3 +367,13 @@ own runs found W1 to W4. Each row names the run or test that now covers the case
      - Minor
      - None needed. It stays well inside 10 uA, and the typical figure is set elsewhere.
      - ``pd_current`` at every corner.
+   * - W5
+     - Once the new devices reordered the mismatch draws, one of the testmode row's ten parts
+       read the gain 1.74 dB high at tt. The squarer's offset moves the detector's node x by
+       about 0.17 V rms, and that part had x at 0 V, where the subtraction's sinks leave
+       saturation.
+     - Serious
+     - RL halved to 20.5 kohm and MPO doubled, so x idles where it did with about 40 % less
+       offset swing. The readings halve with RL.
+     - the testmode row's ten samples at every corner; ``trim_error_mismatch`` and
+       ``trim_error_mismatch_ss_cold``.

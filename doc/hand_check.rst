@@ -361,3 +361,45 @@ test-mode error moves up by 0.27 to 0.57 dB once extracted; the rest of that mov
 split into its parts. It is much the same in every part, so the trim subtracts it with the
 mean reading error, which is taken from the extracted run. The tap-a reading
 falls with the path, from 7.3 to 3.6 mV at tt at the testmode bench's -25 dBm.
+
+Power-down and wake
+-------------------
+
+With en low every current source in the design takes its gate from pg or ng, and both sit at
+their rails, so the settled supply current is leakage alone. The native follower is the one
+large device left on a supply. With its gate at vss it stops at the vdd_lna where its
+subthreshold current equals what the core leaks, a few hundred millivolts.
+
+On en rising the reference restarts in well under a microsecond, because the start-up pull-up
+only has to lift su past M18's threshold. The isolator's gate is then the slow node. It
+charges from vss through R1 and M2 into C1:
+
+    v_gate(t) = vdd (1 - exp(-t / tau)),   tau = (R1 + R_M2) C1
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1
+     - tau at tt
+     - tau at ss_hot
+     - gate short at 10 us, ss_hot
+     - gain short at 10 us, ss_hot
+   * - 220 kohm
+     - about 2.4 us
+     - 3.6 us (from the wake bench)
+     - 105 mV (wake bench)
+     - 0.48 dB (wake bench)
+   * - 110 kohm
+     - about 1.2 us
+     - about 1.9 us
+     - about 8 mV
+     - about 0.04 dB
+
+The ss_hot column for 220 kohm comes from the wake bench's gate at 10 us (1.515 V against
+1.620 V), which gives tau from the log of the ratio. That gate voltage comes from the wake
+bench's deck run by hand at ss_hot in signoff's run folder, with its settings, at commit
+613bd61 before R1 was halved, and the 0.48 dB from signoff sim of the same bench there. The gain falls by about 4.6 dB a volt of
+gate there, roughly twice the plan's estimate, because vdd_lna follows the gate one for one
+and the core's current falls with it. The 110 kohm column halves tau, which slightly
+overstates the gain, since M2's on-resistance does not halve, and uses the same slope. The
+wake row of the CI run gives the drawn figures.
