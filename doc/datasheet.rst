@@ -594,6 +594,9 @@ Register interface
      - at most 50 MHz; it may stop between writes
    * - Inputs tm_en, tm_sel, trim_we, trim_d
      - change on the falling edge of clk, so they are stable across the rising edge
+   * - en
+     - does not reach the register, so the code survives a power-down and a write with en
+       low still lands; the flow times en like tm_en
    * - Write
      - trim_d is loaded on a rising edge of clk while trim_we is high
    * - rst_n low
@@ -621,5 +624,5 @@ least at ss_cold and the most at ff_hot. The document Production test gives the 
 readings of a healthy part, the pass limits (9.8 to 15.6 dB) and the trim step.
 
 The decode is combinational, from the standard cells (``rtl/lna_ctrl.sv`` through the stock
-OpenROAD flow, with the trim register). With tm_en low, both taps are open and the detector
-draws no current, whatever tm_sel is, also when tm_sel floats at power-up.
+OpenROAD flow, with the trim register). With tm_en low or en low, both taps are open and the
+detector draws no current, whatever tm_sel is, also when tm_sel floats at power-up.
