@@ -36,15 +36,20 @@ ac lin 60 0.1e9 6e9
 let itap = -i(vtap_a)
 wrdata detector_tap.dat itap
 
-* test mode, tap a
+* test mode, tap a. The tone-off readings take a coarse step, because nothing moves at
+* 2.4 GHz; every reading is the mean over the last 20 ns of 100 ns, by which det_out has
+* settled (detector bench, detector_settle).
 alter vdet_en dc = $&supply
 alter vsel_a dc = $&supply
 alter vsel_a_n dc = 0
 echo "tap amplitude reading" > detector_law.txt
-foreach amplitude 0 10m 25m
+tran 10p 100n 0 100p
+meas tran reading avg v(det_out) from=80n to=100n
+echo "a 0 $&reading" >> detector_law.txt
+foreach amplitude 10m 25m
   alter @vtap_a[sin] = [ 0 $amplitude 2.4e9 ]
-  tran 1p 150n 0 10p
-  meas tran reading avg v(det_out) from=130n to=150n
+  tran 1p 100n 0 10p
+  meas tran reading avg v(det_out) from=80n to=100n
   echo "a $amplitude $&reading" >> detector_law.txt
 end
 alter @vtap_a[sin] = [ 0 0 2.4e9 ]
@@ -54,10 +59,13 @@ alter vsel_a dc = 0
 alter vsel_a_n dc = $&supply
 alter vsel_b dc = $&supply
 alter vsel_b_n dc = 0
-foreach amplitude 0 60m 130m
+tran 10p 100n 0 100p
+meas tran reading avg v(det_out) from=80n to=100n
+echo "b 0 $&reading" >> detector_law.txt
+foreach amplitude 60m 130m
   alter @vtap_b[sin] = [ 0.45 $amplitude 2.4e9 ]
-  tran 1p 150n 0 10p
-  meas tran reading avg v(det_out) from=130n to=150n
+  tran 1p 100n 0 10p
+  meas tran reading avg v(det_out) from=80n to=100n
   echo "b $amplitude $&reading" >> detector_law.txt
 end
 .endc
