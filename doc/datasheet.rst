@@ -91,35 +91,41 @@ runs. Nothing in either change needs clk, and en may change at any time.
      - 1
      - 0
      - amplifier; the detector is off and both taps are open
-     - @NORMAL@
+     - 12.73 mA at tt (7.96 to 15.92 mA)
    * - Test
      - 1
      - 1
      - amplifier and detector, tap a or b by tm_sel
-     - @TEST@
+     - about 0.3 mA more, for the detector (0.28 to 0.32 mA alone)
    * - Power-down
      - 0
      - x
      - nothing; every block draws only leakage, and the trim register keeps its code
-     - @PD@
+     - 0.17 uA at tt 1 ms after en falls (at most 0.84 uA), 0.005 uA settled
+
+The supply currents come from the CI run at commit @RUN@: the op bench for normal operation,
+the detector bench alone for what test mode adds, and the power_down bench.
 
 In power-down lna_ctrl drives pd high and pd_n low. The isolator then opens its filter
 resistor at vdd and pulls the native's gate to vss, so vdd_lna falls and the native carries
 only leakage. The bias block pulls its PMOS mirror gate to vdd and its NMOS gate and start-up
-node to vss, and turns its start-up pull-up off. No mirror output then carries current, so
-the core, the buffer's sink and the detector are off as well.
+node to vss, and turns its start-up pull-up off. No mirror output then carries current, so the
+core, the buffer's sink and the detector are off as well.
 
 When en falls, vdd_lna collapses within a microsecond, but the native's leakage then charges
 its 20 pF back towards the settled level over tens of milliseconds, so the supply current
-falls slowly: 1 ms after en falls it is @PD_1MS@, and settled it is @PD_SETTLED@. At ss the
-kit's model of one device in the decode, the hold buffer's pfet_01v8_hvt of W 0.42 um and
-L 0.5 um, reads about 0.4 uA of off current at 85 C, which sets the settled figure there.
+falls slowly. One millisecond after en falls it is 0.17 uA at tt and at most 0.84 uA (ss_hot), and
+settled it is 0.005 uA at tt and at most 0.40 uA (ss_hot). At ss the kit's model of one device
+in the decode, the hold buffer's pfet_01v8_hvt of W 0.42 um and L 0.5 um, reads about 0.4 uA
+of off current at 85 C, which sets the settled figure there.
 
-When en rises, the start-up restarts the reference within about 0.1 us, and vdd_lna follows
-the isolator's gate as it recharges through 110 kohm into 11 pF (a time constant of about
-1.9 us at ss_hot). @WAKE@ A radio that needs the gain within 0.5 dB can therefore start
-receiving 10 us after it raises en. The trim code need not be written again after a
-power-down, only after vdd itself has been off.
+When en rises, the start-up restarts the reference within about 0.1 us (a hand run of the
+bias block's bench at ff_hot), and vdd_lna follows the isolator's gate as it recharges through 110 kohm into 11 pF,
+with a time constant of about 1.9 us at ss_hot (document Hand check). In the same CI run the
+gain 10 us after en rises is within 0.03 dB of its settled value at every corner (-0.03 dB at
+ss_hot), so a radio that needs the gain within 0.5 dB can start receiving 10 us after it
+raises en. The trim code need not be written again after a power-down, only after vdd itself
+has been off.
 
 Operating conditions
 --------------------
@@ -147,7 +153,7 @@ resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run that CI made at commit cdd099d
+Every figure in this table comes from the sign-off run that CI made at commit @RUN@
 (``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code 3 of the trim.
 Every block is drawn and simulated extracted (Magic, capacitance only): the core, the
 isolator and the buffer with their fingers joined, the bias and the detector finger by
@@ -156,8 +162,8 @@ from the kit's own layout. The last column says what was simulated: the whole ci
 amplifier with its decode and register), the detector alone with sources at its taps that
 stand in for rf_in and rf_out (the detector bench), or the model less the whole circuit in
 the same run. With every block extracted, signoff no longer marks the rows as met on the
-schematic. Its spec check passes 48 of 49 items and leaves one open, the detector's rise at
-tap a.
+schematic. Its spec check passes 52 of 53 items and leaves one open, the detector's rise at
+tap a. The rows are judged with en high; the power-down rows take en low and back.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +226,7 @@ tap a.
      - at least 10 dB
      - 13.06 dB (ff_hot)
      - 15.41 dB
-     - 16.02 dB (ss_cold)
+     - 16.03 dB (ss_cold)
      - whole circuit
    * - Phase margin of the feedback loop
      - at least 45 deg
@@ -236,21 +242,21 @@ tap a.
      - whole circuit
    * - Test-mode gain error, ten mismatch samples a corner
      - within 1.5 dB
-     - -0.15 dB (ss_cold)
-     - +0.05 to +0.14 dB
-     - +0.19 dB (ss_hot)
+     - -0.12 dB (ss_cold)
+     - +0.05 to +0.23 dB
+     - +0.29 dB (ff_cold)
      - whole circuit
    * - Detector rise at tap a for a 15 mV tone
      - plan: at least 5 mV, not met
-     - 1.31 mV (ff_hot)
-     - 1.95 mV
-     - 2.50 mV (ss_cold)
+     - 0.74 mV (ff_hot)
+     - 1.11 mV
+     - 1.42 mV (ss_cold)
      - detector alone
    * - Detector law error at tap b, 15 to 130 mV
      - at most 0.5 dB
      - 
-     - 0.09 dB
-     - 0.22 dB (ss_hot)
+     - 0.08 dB
+     - 0.21 dB (ss_hot)
      - detector alone
    * - Detector supply current when off
      - 
@@ -264,18 +270,39 @@ tap a.
      - +0.27 dB
      - +0.34 dB (ff_hot)
      - model less whole circuit
+   * - Supply current 1 ms after en falls
+     - at most 10 uA; 1 uA at tt
+     - 0.02 uA (ff_cold)
+     - 0.17 uA
+     - 0.84 uA (ss_hot)
+     - whole circuit
+   * - Supply current with en low, settled
+     - 
+     - 0.003 uA (ff_cold)
+     - 0.005 uA
+     - 0.40 uA (ss_hot)
+     - whole circuit
+   * - Gain 10 us after en rises, less the settled gain
+     - within 0.5 dB
+     - -0.03 dB (ss_hot)
+     - -0.01 dB
+     - +0.00 dB (ff_hot)
+     - whole circuit
 
-The test-mode decode and trim register in the same run: their Icarus bench found 0 failures
-in 266 checks and 0 unknown outputs after reset, and the stock OpenROAD flow routed them with
-0 violations, a worst setup slack of 3.88 ns and a worst hold slack of 0.14 ns over the slow
-and fast corners, with clk at 50 MHz and a 5% derate.
+The decode and trim register in the same run: their Icarus bench found 0 failures in 676
+checks and 0 unknown outputs after reset, with en in every state of the test mode and the
+register, and the stock OpenROAD flow routed them with 0 violations, a worst setup slack of
+3.91 ns and a worst hold slack of 0.15 ns over the slow and fast corners, with clk at 50 MHz
+and a 5% derate.
 
 Two figures fall short of a goal. The noise figure misses its stretch goal of 3.5 dB at
 ss_hot (4.08 dB) and ff_hot (3.89 dB), while it meets the specification's limit everywhere.
 A stretch row is printed and gates nothing. The detector's rise at tap a for a 15 mV tone
 stays under the plan's 5 mV floor at every corner. Three recorded attempts and an analysis
 show this floor out of reach while the detector's offset node must stay in its follower's
-range, and the test-mode error row it serves is met with 1.31 dB of margin. signoff prints it
+range, and the test-mode error row it serves is met with 1.21 dB of margin. RL was halved in
+this run to keep that node in range over mismatch (design failure note 'Detector offset at
+the floor of its range'), which halved the rise. signoff prints it
 as unmet, and it stands in ``signoff/pending``.
 
 
@@ -283,7 +310,7 @@ Curves
 ------
 
 These curves come from the model (``make sweeps`` at commit 6a9d0f2, every corner, at the
-reset code). In the CI run at commit cdd099d the model agrees with the transistors within
+reset code). In the CI run at commit @RUN@ the model agrees with the transistors within
 0.34 dB on the gain at 2.4 GHz at every corner. The shaded band is 0.8 to 2.5 GHz, and the
 dashed line is the specification's limit.
 
@@ -331,7 +358,7 @@ From the same run, over 0.8 to 2.5 GHz:
 
 Every model figure in this table meets the specification's limits at every corner. Note that
 the model reads the gain 0.24 to 0.34 dB higher than the transistors (model bench in the CI
-run at commit cdd099d), and that its S11 at ss_hot above is 1.2 dB higher than the sp
+run at commit @RUN@), and that its S11 at ss_hot above is 1.2 dB higher than the sp
 bench's -12.18 dB in that run. ``make sweeps`` also writes a Touchstone file a corner into
 ``build/sweeps``, with S11 in 50 ohm and S21 as the gain into the 300 fF mixer input.
 
@@ -339,7 +366,7 @@ Layout
 ------
 
 All five blocks are drawn (Magic, one Tcl script a block), clean in DRC and LVS in their own
-configurations of the CI run at commit cdd099d, and simulated extracted in every row above.
+configurations of the CI run at commit @RUN@, and simulated extracted in every row above.
 The pictures come from ``make pictures``.
 
 .. list-table::
@@ -377,7 +404,7 @@ corners and must come up, while the slow corners come down by a few tenths. The 
 volatile: the register powers up unknown, rst_n loads the reset code, and the system must
 write the code that the tester stored after every power-up and every reset.
 
-R_F at each code (trim_dac bench in the CI run at commit cdd099d, the core extracted; at 2.4
+R_F at each code (trim_dac bench in the CI run at commit @RUN@, the core extracted; at 2.4
 GHz, R_F is the series element of the bank's pi equivalent):
 
 .. list-table::
@@ -489,7 +516,7 @@ GHz, R_F is the series element of the bank's pi equivalent):
 R_F rises at every step, at every corner, at 1 MHz and at 2.4 GHz. The steps grow with the
 code, because the legs add conductance (10.6 ohm on average at tt, 7.5 ohm at the bottom
 and 14.9 ohm at the top). The largest departure of one step from the mean step is 0.34 to
-0.40 LSB over the five corners at 1 MHz, 0.34 to 0.44 LSB at 2.4 GHz, and 0.38 to 0.44 LSB
+0.40 LSB over the five corners at 1 MHz, 0.34 to 0.44 LSB at 2.4 GHz, and 0.39 to 0.42 LSB
 over ten mismatch samples at tt.
 
 The target of the trim is the tester's own figure, the ratio \|V(rf_out)/V(rf_in)\| at 2.4
@@ -497,14 +524,14 @@ GHz, at 14.26 dB, midway between the highest ratio at code 0 (ss_cold, 14.507 dB
 lowest at code 15 (ff_hot, 14.007 dB). Those two figures come from the trim_ends bench at the
 five corners with every block extracted (``signoff sim`` at commit b1ac1ea, the run named
 beside the trim's constants in ``measure/trim.py``), because CI runs trim_ends only at the
-corners of its rows. The trim bench of the CI run at commit cdd099d reads the same two
+corners of its rows. The trim bench of the CI run at commit @RUN@ reads the same two
 ratios, 14.51 and 14.01 dB, at the codes it keeps there. The search is the production test's
 (document Production test) and reads the detector alone. It subtracts a mean reading error
-of +0.056 dB from each reading and takes its first step from the model's 0.124 dB a code at
+of +0.066 dB from each reading and takes its first step from the model's 0.124 dB a code at
 tt, both from runs with every block extracted. In the trim bench its readings at a written
 code simulate the decode with its flip-flops as tie cells holding that code, as the readings
 at the reset code do, and the clocked write through the register is simulated for the code
-it keeps. It lands as below (trim bench in the CI run at commit cdd099d), with the
+it keeps. It lands as below (trim bench in the CI run at commit @RUN@), with the
 specification's gain at 2.4 GHz beside it.
 
 .. list-table::
@@ -571,11 +598,11 @@ to 14.01 to 14.51 dB (0.50 dB), and the specification's gain at 2.4 GHz from 13.
 the ratio, because the input network's transfer, which the tester cannot see, differs over
 the corners. ss_hot, ss_cold and ff_hot use the ends of the range.
 
-With mismatch, ten samples at ff_cold keep code 6 or 7 and land between -0.04 and +0.08 dB
-of the target, and ten samples at ss_cold, where the test-mode error spreads most (-0.15 to
-0.00 dB), keep code 0 or 1 and land between +0.15 and +0.38 dB. Both rows are met. The
-ss_cold parts end near +0.3 dB because most of them trim to code 0, the end of the bank's
-range there.
+With mismatch, ten samples at ff_cold keep codes 4 to 7 and land between -0.25 and +0.11 dB
+of the target, and ten samples at ss_cold keep code 0 or 1 and land between +0.14 and +0.30
+dB. Both rows are met. The ff_cold part at -0.25 dB (code 4) is the one whose detector offset
+sits lowest in its range, with a test-mode error of +0.29 dB. The ss_cold parts end near
++0.2 dB because most of them trim to code 0, the end of the bank's range there.
 
 At the ends of the range the match and the loop hold at their worst corners (trim_ends
 bench): S11 -12.4 dB at code 0 and -9.9 dB at code 15 (ss_hot), and a phase margin of 103
@@ -605,9 +632,9 @@ Register interface
      - released by a two-flop synchronizer on the second rising edge of clk; the third rising
        edge is the first that can write
    * - Timing (OpenROAD flow, slow and fast, 5% derate)
-     - setup slack 3.88 ns, hold slack 0.14 ns
+     - setup slack 3.91 ns, hold slack 0.15 ns
 
-Every figure in this section comes from the same CI run at commit cdd099d, except where it
+Every figure in this section comes from the same CI run at commit @RUN@, except where it
 names another run.
 
 Test mode
@@ -616,12 +643,12 @@ Test mode
 With tm_en high the detector is on and tm_sel picks its tap. The tester applies a -25 dBm
 tone at 2.4 GHz, reads det_out with the tone on and off at tap a (rf_in) and at tap b
 (rf_out), and takes the test-mode gain as 10 log10 of the rise at tap b over the rise at tap a.
-The rise is 1.98 to 5.02 mV at tap a and 36.8 to 144.4 mV at tap b over the fifty runs of
-the testmode bench in the CI run at commit cdd099d, and the test-mode error spans from
--0.15 to +0.19 dB. With every block extracted, the path from each tap to the squarer's gate
-loses 6.46 to 7.59 dB at 2.4 GHz at tap a and 6.20 to 7.45 dB at tap b in those runs, the
+The rise is 1.05 to 2.86 mV at tap a and 19.7 to 82.3 mV at tap b over the fifty runs of
+the testmode bench in the CI run at commit @RUN@, and the test-mode error spans from
+-0.12 to +0.29 dB. With every block extracted, the path from each tap to the squarer's gate
+loses 6.45 to 7.61 dB at 2.4 GHz at tap a and 6.19 to 7.45 dB at tap b in those runs, the
 least at ss_cold and the most at ff_hot. The document Production test gives the procedure, the
-readings of a healthy part, the pass limits (9.8 to 15.6 dB) and the trim step.
+readings of a healthy part, the pass limits (9.9 to 15.6 dB) and the trim step.
 
 The decode is combinational, from the standard cells (``rtl/lna_ctrl.sv`` through the stock
 OpenROAD flow, with the trim register). With tm_en low or en low, both taps are open and the

@@ -12,7 +12,8 @@ Procedure
 
 The part is powered at 1.8 V and its RF input is driven from a 50 ohm source. rf_out stays
 on its mixer (or on a 300 fF load in a test socket). det_out is read by a DC meter with at
-least 1 Mohm input resistance and a 10 pF load at most.
+least 1 Mohm input resistance and a 10 pF load at most. en is held high until the
+power-down step.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +64,10 @@ Readings
 --------
 
 At the reset code a healthy part reads as below. These are the trim bench's readings at code
-3 without mismatch, in the sign-off run that CI made at commit cdd099d with every block
-extracted. Each DC reading should be good to 20 uV, which keeps the tester's own error on G_t
-under 0.1 dB at the smallest tap-a rise (2.13 mV at ff_hot, with the two tap-a readings off by
-20 uV in opposite directions).
+3 without mismatch, in the sign-off run that CI made at commit @RUN@ with every block
+extracted. Each DC reading should be good to 10 uV, which keeps the tester's own error on G_t
+under 0.1 dB at the smallest tap-a rise (1.23 mV at ff_hot, with the two tap-a readings off by
+10 uV in opposite directions).
 
 .. list-table::
    :header-rows: 1
@@ -77,29 +78,29 @@ under 0.1 dB at the smallest tap-a rise (2.13 mV at ff_hot, with the two tap-a r
      - G_t
      - 20 log of rf_out over rf_in (.ac)
    * - tt
-     - 3.57 mV
-     - 98.2 mV
+     - 2.03 mV
+     - 55.9 mV
      - 14.40 dB
      - 14.34 dB
    * - ss_hot
-     - 3.42 mV
-     - 97.2 mV
-     - 14.54 dB
+     - 1.94 mV
+     - 55.2 mV
+     - 14.55 dB
      - 14.44 dB
    * - ss_cold
-     - 4.47 mV
-     - 129.7 mV
+     - 2.48 mV
+     - 72.1 mV
      - 14.63 dB
      - 14.72 dB
    * - ff_cold
-     - 3.49 mV
-     - 85.0 mV
-     - 13.87 dB
+     - 2.00 mV
+     - 48.8 mV
+     - 13.88 dB
      - 13.86 dB
    * - ff_hot
-     - 2.13 mV
-     - 39.2 mV
-     - 12.65 dB
+     - 1.23 mV
+     - 22.6 mV
+     - 12.66 dB
      - 12.56 dB
 
 Pass limits
@@ -108,7 +109,7 @@ Pass limits
 The specification asks for a gain of at least 10 dB over the whole band, as 2 v(rf_out) /
 EMF, while the tester measures the ratio of rf_out to rf_in at 2.4 GHz only, and it does so
 at the reset code, before the trim. The lower limit on G_t is therefore built from two parts,
-both from the sign-off run that CI made at commit cdd099d:
+both from the sign-off run that CI made at commit @RUN@:
 
 - The offset Δ from the ratio to the specification's gain, the lowest over 0.8 to 2.5 GHz,
   at the reset code. It includes the input match and the fall of the gain across the band:
@@ -116,23 +117,25 @@ both from the sign-off run that CI made at commit cdd099d:
   ff_hot (ac bench less the trim bench's ratio at the reset code). The smallest, 0.48 dB, is
   used.
 - The test-mode error e = G_t less the ratio, from the testmode bench with ten mismatch
-  samples at each of the five corners: -0.15 to +0.19 dB. The largest, +0.19 dB, is used,
+  samples at each of the five corners: -0.12 to +0.29 dB. The largest, +0.29 dB, is used,
   because a reading that is too high lets a weak part pass.
 
-    G_t,min = 10 dB + e_max - Δ_min = 10 + 0.19 - 0.48 = 9.71, rounded up to 9.8 dB
+    G_t,min = 10 dB + e_max - Δ_min = 10 + 0.29 - 0.48 = 9.81, rounded up to 9.9 dB
 
-A part that reads 9.8 dB therefore has a true ratio of at least 9.61 dB and a band gain of at
+A part that reads 9.9 dB therefore has a true ratio of at least 9.61 dB and a band gain of at
 least 10.09 dB. The fifty runs of the testmode bench, which are healthy parts with mismatch,
-read G_t from 12.57 dB (ff_hot) to 14.79 dB (ss_cold), so the limit leaves 2.7 dB of room
+read G_t from 12.56 dB (ff_hot) to 14.74 dB (ss_cold), so the limit leaves 2.6 dB of room
 for yield. The limit was 10.1 dB with the model's offsets and a test-mode error of up to
-+0.48 dB (CI at commit 1f30baa), and 9.9 dB with the buffer and detector on their schematics
-(CI at commit 96ac588).
++0.48 dB (CI at commit 1f30baa), 9.9 dB with the buffer and detector on their schematics
+(CI at commit 96ac588), and 9.8 dB with the detector's RL at 41 kohm (CI at commit
+cdd099d).
 
-The upper limit of 15.6 dB is not from the specification. It sits 0.8 dB above the highest
+The upper limit of 15.6 dB is not from the specification. It sits 0.86 dB above the highest
 healthy reading and catches a tap path that has lost its signal. Two floors on the rises
-catch a dead detector: V_a,on - V_a,off at least 1.0 mV (healthy parts at least 1.98 mV in
-the same fifty runs) and V_b,on - V_b,off at least 20 mV (healthy parts at least 36.8 mV
-there, at ff_hot).
+catch a dead detector: V_a,on - V_a,off at least 0.5 mV (healthy parts at least 1.05 mV in
+the same fifty runs) and V_b,on - V_b,off at least 10 mV (healthy parts at least 19.7 mV
+there, at ff_hot). Both floors were halved with the detector's RL (design failure note
+'Detector offset at the floor of its range').
 
 .. list-table::
    :header-rows: 1
@@ -141,13 +144,13 @@ there, at ff_hot).
      - Lower limit
      - Upper limit
    * - G_t
-     - 9.8 dB
+     - 9.9 dB
      - 15.6 dB
    * - V_a,on - V_a,off
-     - 1.0 mV
+     - 0.5 mV
      -
    * - V_b,on - V_b,off
-     - 20 mV
+     - 10 mV
      -
 
 Power-down
@@ -174,15 +177,14 @@ reads G_t again (the four readings above).
 
 The wait matters. When en falls, vdd_lna collapses within a microsecond, and the native's
 leakage then charges its 20 pF back up towards the settled level over tens of milliseconds,
-so the supply current falls slowly: at tt @PD_0U5@ 0.5 us after en falls, @PD_10U@ at 10 us,
-@PD_100U@ at 100 us and @PD_TT@ at 1 ms, against @PD_SETTLED_TT@ settled. At 1 ms the
-current is at most @PD_MAX@ at any corner (power_down bench in the sign-off run of CI at
-commit @RUN@). The 1 uA limit, the typical
-bound of the plan, therefore screens a part in which a bias or a switch still conducts. The
-wake takes under 10 us (the wake row, @WAKE_RANGE@ over the five corners). The second G_t
-catches a part whose start-up does not restart the reference (the planted fault
-``bias_startup_tied_off`` reads the gain 42.5 dB low 10 us after en rises, wake bench at tt)
-or whose register lost its code.
+so the supply current falls slowly. At tt it is 8.0 uA 0.5 us after en falls, 0.66 uA at
+10 us, 0.34 uA at 100 us and 0.17 uA at 1 ms, against 0.005 uA settled. At 1 ms it
+is at most 0.84 uA (ss_hot) at any corner (power_down bench in the sign-off run of CI at commit
+@RUN@). The 1 uA limit, the plan's typical bound, therefore screens a part in which a bias or
+a switch still conducts. The wake takes under 10 us (the wake row, -0.03 to +0.00 dB over the five
+corners). The second G_t catches a part whose start-up does not restart the reference, and a
+part whose register lost its code. The planted fault ``bias_startup_tied_off`` reads the gain
+39.7 to 43.9 dB low 10 us after en rises at the five corners (planted faults of the same run).
 
 What a failing part looks like
 ------------------------------
@@ -192,7 +194,7 @@ fault with R_F's base at half its length is an example. The model's gain at 2.4 
 from 15.86 to 13.15 dB at tt, and the transistors' from 15.57 to 12.86 dB (model bench at tt
 on the patched copy, commit 6a9d0f2). Such a part still passes the tester, while in
 simulation it missed the noise figure at ss_hot (4.79 dB against 4.5 dB, the planted faults
-of the CI run at commit cdd099d). The test mode screens gain, not noise.
+of the CI run at commit @RUN@). The test mode screens gain, not noise.
 
 The other signatures below are worked from the circuit and have not been simulated. A core
 with no bias (an open ibp, a stuck start-up) should read a G_t near or below 0 dB. A
@@ -209,14 +211,14 @@ in lna_ctrl holds code 3 after power-up or a pulse on rst_n, so the G_t above is
 3. A higher code gives a higher R_F and a higher ratio. The search reads the detector alone
 and takes at most three readings:
 
-1. Estimate the ratio as r = G_t - E, with E = +0.056 dB, the mean of G_t less the ratio at
+1. Estimate the ratio as r = G_t - E, with E = +0.066 dB, the mean of G_t less the ratio at
    code 3 over ten mismatch samples at each of the five corners (testmode bench, ``signoff
-   sim`` at commit 12165c0, every block extracted). The fifty testmode runs of the CI run at
-   commit cdd099d give the same mean, +0.056 dB.
+   sim`` at commit ebdf332, every block extracted, with the detector's RL halved). The fifty
+   testmode runs of the CI run at commit @RUN@ give the same mean, +0.066 dB.
 2. Take the first step from the model: c1 = 3 - round((r - T) / s), with T = 14.26 dB and s =
    0.124 dB a code, held within 0 to 15. T is taken in the Gain trim section of the document
    datasheet, and s is the model bench's step at tt (``signoff sim`` at commit b1ac1ea, and
-   0.124 dB again in the CI run at commit cdd099d). If c1 is 3, stop.
+   0.124 dB again in the CI run at commit @RUN@). If c1 is 3, stop.
 3. Write c1: rst_n high, trim_d = c1 and trim_we high across one rising edge of clk at no
    more than 50 MHz, every input changed on a falling edge. Wait at least 1 us and read G_t
    again (the four readings of steps 1 to 4 above).
@@ -243,38 +245,38 @@ and takes at most three readings:
    * - ss_hot
      - 3
      - 0
-     - 14.54 dB
+     - 14.55 dB
      - 14.33 dB
      - -0.04 dB
    * - ss_cold
-     - 2
+     - 3
      - 0
      - 14.63 dB
-     - 14.41 dB
+     - 14.43 dB
      - +0.25 dB
    * - ff_cold
      - 3
      - 6
-     - 13.87 dB
+     - 13.88 dB
      - 14.28 dB
      - -0.00 dB
    * - ff_hot
      - 2
      - 15
-     - 12.65 dB
-     - 14.14 dB
+     - 12.66 dB
+     - 14.15 dB
      - -0.25 dB
 
-These runs come from the trim bench in the CI run at commit cdd099d, which does exactly these
+These runs come from the trim bench in the CI run at commit @RUN@, which does exactly these
 steps on the whole circuit at each corner, every block extracted. Its readings at a written
 code simulate the decode with its flip-flops as tie cells holding that code, as the readings
 at the reset code do, and the clocked write through the register is simulated for the code
-kept. With mismatch, ten samples at ff_cold keep code 6 or 7 and land within -0.04 to
-+0.08 dB of T, and ten at ss_cold keep code 0 or 1 and land within +0.15 to +0.38 dB of T
-(document datasheet, Gain trim).
+kept. With mismatch, ten samples at ff_cold land within -0.25 to +0.11 dB of T, and ten at
+ss_cold within +0.14 to +0.30 dB (document datasheet, Gain trim). The part at -0.25 dB is the
+one whose detector offset sits lowest in x's range (its test-mode error is +0.29 dB there).
 
-Window. A part whose ratio is within 0.5 dB of T reads G_t between T + e_min - 0.5 = 13.61 dB
-and T + e_max + 0.5 = 14.95 dB after the trim, with e from -0.15 to +0.19 dB as above. The
+Window. A part whose ratio is within 0.5 dB of T reads G_t between T + e_min - 0.5 = 13.64 dB
+and T + e_max + 0.5 = 15.05 dB after the trim, with e from -0.12 to +0.29 dB as above. The
 model's step only sets where the search starts, so its error costs a reading, not accuracy.
 The tester logs the code kept and its reading. A part outside the window at a code other
 than 0 or 15 points at a trim that did not take (the register not written, or a leg of the
