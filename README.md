@@ -27,14 +27,14 @@ input, and a square-law detector lets a production tester read the gain as two D
 ```
 
 A tester reads the gain through the detector and trims the feedback resistor R_F to bring
-the ratio |V(rf_out)/V(rf_in)| at 2.4 GHz to 14.46 dB. The code goes through a 4-bit register
+the ratio |V(rf_out)/V(rf_in)| at 2.4 GHz to 14.26 dB. The code goes through a 4-bit register
 in lna_ctrl to a bank of switched legs beside R_F inside lna_core, and raises R_F from 360 to
 520 ohm at tt; the register resets to code 3, which gives the untrimmed 384 ohm.
 
 ## Results
 
-Every figure below was made by the sign-off run that CI made at commit cdd099d (`.ci/run` on
-a clean clone with an empty HOME, 1579 s on 8 cores, 141.7 CPU-minutes), which runs
+Every figure below was made by the sign-off run that CI made at commit @RUN@ (`.ci/run` on
+a clean clone with an empty HOME, @WALL@ s on 8 cores, @CPU@ CPU-minutes), which runs
 `signoff run` on every configuration. All five analog blocks are drawn and simulated
 extracted together (Magic, capacitance only; the fingers of the core, isolator and buffer
 joined by `make merged`, the bias and detector finger by finger), and the test-mode decode and
@@ -42,7 +42,8 @@ trim register are the routed netlist from the OpenROAD flow, with the kit's cell
 from the kit's own layouts. signoff prints every row as met extracted. The worst column is taken over the five locked corners: tt, ss_hot (ss, 1.62 V,
 85 C), ss_cold (ss, 1.62 V, -40 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.62 V, 85 C,
 low resistors); test mode also over ten mismatch samples at each. Every bench that starts
-from a DC solve holds rst_n low, so these rows are at the reset code 3.
+from a DC solve holds rst_n low, so these rows are at the reset code 3, and every row but the
+power-down rows holds en high.
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
@@ -51,30 +52,39 @@ from a DC solve holds rst_n low, so these rows are at the reset code 3.
 | noise figure at 2.4 GHz | at most 4.5 dB | 3.12 dB | 4.08 dB (ss_hot) |
 | supply rejection, 10 to 100 MHz | at least 20 dB | 27.7 dB | 25.2 dB (ff_hot) |
 | input P1dB at 2.4 GHz | at least -20 dBm | -15.4 dBm | tt only |
-| test-mode gain error at 2.4 GHz | within 1.5 dB | +0.05 to +0.14 dB | -0.15 dB (ss_cold), +0.19 dB (ss_hot) |
+| test-mode gain error at 2.4 GHz | within 1.5 dB | +0.05 to +0.23 dB | -0.12 dB (ss_cold), +0.29 dB (ff_cold) |
 | power at 1.8 V, 27 C | at most 30 mW | 22.9 mW | tt only |
 | whole circuit in transient, gain at 2.4 GHz | at least 10 dB | 15.4 dB | 13.1 dB (ff_hot) |
 | gain after a supply ramp of 10 us or 1 ms | at least 10 dB | 15.4 dB | 13.1 dB (ff_hot) |
 | phase margin of the feedback loop | at least 45 deg | 136 deg | 114 deg (ff_cold) |
 | model gain at 2.4 GHz less the transistors' | within 0.5 dB | +0.27 dB | +0.34 dB (ff_hot) |
-| Icarus bench of the decode and register: failures, unknown outputs after reset | 0, 0 | 0 in 266 checks, 0 | |
-| OpenROAD flow of lna_ctrl, clk at 50 MHz: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 3.88 ns, 0.14 ns | over slow and fast |
+| Icarus bench of the decode and register: failures, unknown outputs after reset | 0, 0 | 0 in 676 checks, 0 | |
+| OpenROAD flow of lna_ctrl, clk at 50 MHz: violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0, 3.91 ns, 0.15 ns | over slow and fast |
 | S11, stretch | at most -10 dB | -17.4 dB | -12.2 dB (ss_hot) |
 | noise figure, stretch | at most 3.5 dB | 3.12 dB | 4.08 dB (ss_hot), missed |
+
+Power-down, with the project's own rows:
+
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| supply current 1 ms after en falls | at most 10 uA; 1 uA at tt | 0.17 uA | 0.84 uA (ss_hot) |
+| supply current with en low, settled (printed) | | 0.005 uA | 0.40 uA (ss_hot) |
+| gain 10 us after en rises, less the settled gain | within 0.5 dB | -0.01 dB | -0.03 dB (ss_hot) |
+| sel_a, sel_b and det_en with en low and tm_en, tm_sel high | at most 0.1 V | 5 nV | 65 nV (ff_hot) |
 
 The gain trim on R_F, with the project's own rows:
 
 | row | limit | tt | worst (corner) |
 |---|---|---|---|
 | trimmed ratio less the 14.26 dB target | within 0.5 dB | -0.02 dB (code 2) | +0.25 dB (ss_cold, code 0), -0.25 dB (ff_hot, code 15) |
-| the same, ten mismatch samples at ff_cold | within 0.5 dB | | -0.04 to +0.08 dB |
-| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.15 to +0.38 dB |
+| the same, ten mismatch samples at ff_cold | within 0.5 dB | | -0.25 to +0.11 dB |
+| the same, ten mismatch samples at ss_cold | within 0.5 dB | | +0.14 to +0.30 dB |
 | S11 over the band at the trimmed code | at most -8 dB | -17.2 dB | -12.4 dB (ss_hot) |
 | noise figure at 2.4 GHz at the trimmed code | at most 4.5 dB | 3.15 dB | 4.18 dB (ss_hot) |
 | S11 at code 0 and at code 15 | at most -8 dB | | -12.4 dB and -9.9 dB (ss_hot) |
 | phase margin at code 0 and at code 15 | at least 45 deg | | 103 deg (ff_cold) and 122 deg (ss_hot) |
 | R_F bank: every step rises, at 1 MHz and at 2.4 GHz | 1 | 1 | 1 at every corner |
-| largest step error of R_F at 1 MHz; at 2.4 GHz | at most 0.5 LSB | 0.40; 0.43 LSB | 0.44 LSB (tt, ten samples); 0.44 LSB (ss_hot) |
+| largest step error of R_F at 1 MHz; at 2.4 GHz | at most 0.5 LSB | 0.40; 0.43 LSB | 0.42 LSB (tt, ten samples); 0.44 LSB (ss_hot) |
 
 R_F is a 520 ohm base in parallel with four legs of 1, 2, 4 and 8 units of 16.8 kohm, each
 leg closed by its bit of t_n through a low-V_T switch. The code runs from 360 ohm (code 0) to
@@ -86,30 +96,35 @@ corners. The target T is 14.26 dB, midway between the highest ratio at code 0 (s
 dB) and the lowest at code 15 (ff_hot, 14.01 dB): the trim narrows the tester's ratio over the
 five corners from 12.56 to 14.72 dB to 14.01 to 14.51 dB, and the specification's gain at
 2.4 GHz from 13.09 to 16.10 dB to 14.19 to 15.97 dB. The trim subtracts a mean reading error
-of +0.056 dB, the mean test-mode error of fifty parts; every part's error lies within 0.21
-dB of that mean, where the plan asks for 0.4 dB (testmode row of the same run, -0.15 to
-+0.19 dB). The code is volatile, so the system
-writes the stored code after every power-up. The bias trim that came first moved the ratio by
+of +0.066 dB, the mean test-mode error of fifty parts; every part's error lies within 0.23
+dB of that mean, where the plan asks for 0.4 dB (testmode row of the same run, -0.12 to
++0.29 dB). The code is volatile, so the system writes the stored code after every power-up;
+a power-down with en low keeps it. The bias trim that came first moved the ratio by
 at most 0.17 dB (design failure note 'Bias trim replaced by a trim of R_F').
 
 The drawn blocks also pass their own configurations in the same run (`signoff/lna_core.toml`,
 `lna_isolator.toml`, `lna_bias.toml`, `lna_buffer.toml` and `lna_detector.toml`, each `SIGNOFF
 PASS`): DRC and LVS clean, core gain from gate to out at 2.4 GHz 14.4 dB at ff_hot against
 14 dB, isolator rejection at 100 MHz 14.8 dB at ff_hot against 13 dB, ibp 71 to 137 uA against
-50 to 150 uA, the buffer's gain into 300 fF at 2.5 GHz 0.792 at ff_hot against 0.78, and the
-detector's square law within 0.22 dB against 0.5 dB. Every planted fault is caught: the
-isolator's native at L 0.5 um and its missing native marker (`lna_isolator.toml`); rf_out's
-strap drawn as a long detour, which LVS cannot see and the buffer's row catches
-(`lna_buffer.toml`); R_F's base at half its length (noise figure 4.78 dB at ss_hot), sel_a left
-ungated by tm_en, the register's reset code written as 1100, and the gates of the bank's bit-2
-and bit-3 switches swapped (`wilmatch_lna.toml`). The crossings of the ranges beyond the
+50 to 150 uA, the bias block's own power-down rows (ibp and its supply current under 0.1 uA
+with pd high, and ibp back over 50 uA 2 us after pd falls), the buffer's gain into 300 fF at
+2.5 GHz 0.792 at ff_hot against 0.78, and the detector's square law within 0.21 dB against
+0.5 dB. Every planted fault is caught: the isolator's native at L 0.5 um and its missing
+native marker (`lna_isolator.toml`); the start-up pull-up gated by pd_n instead of pd, which
+still wakes but draws current in power-down (`lna_bias.toml`); rf_out's strap drawn as a long
+detour, which LVS cannot see and the buffer's row catches (`lna_buffer.toml`); R_F's base at
+half its length (noise figure 4.79 dB at ss_hot), sel_a left ungated by tm_en, det_en left
+ungated by en, the register's reset code written as 1100, the gates of the bank's bit-2 and
+bit-3 switches swapped, and the start-up pull-up tied off, which leaves the amplifier without
+bias after a power-down (the wake row reads the gain 40 to 44 dB low; `wilmatch_lna.toml`). The crossings of the ranges beyond the
 locked corners, the mixed process corners included, are in `doc/crossings.rst` (`make
 crossings` at commit 248a060, every block extracted).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
 OPEN`, because one row stays unmet: the detector's reading of a 15 mV tone at rf_in stays
-under the plan's 5 mV floor (1.3 to 2.5 mV), recorded out of reach after three attempts.
-`signoff/pending` lists it with two rows that miss at crossings outside the locked corners.
+under the plan's 5 mV floor (0.74 to 1.42 mV, halved with the detector's RL for its offset
+range), recorded out of reach after three attempts. `signoff/pending` lists it with two rows
+that miss at crossings outside the locked corners, and one on the plan's table of ports.
 
 `doc/datasheet.rst` gives the pins, the operating conditions, min, typ and max of every row,
 the trim and the model's curves. `doc/production_test.rst` is the tester's procedure with its
@@ -148,8 +163,9 @@ the trim from R_F(code). `model/sweeps.py` draws the long sweeps. The command be
 `benches/trim`, and `trim_ends` writes the two end codes and reads the match and the loop's
 margin there. The deck `trim_dac` steps the R_F bank through its sixteen codes.
 `flow/spice.py` also writes the decode with its register held in reset (flip-flops as the
-kit's tie cells at their reset outputs), which the testmode and p1db decks simulate because
-rst_n stays low through them and the switching register cost four fifths of each step.
+kit's tie cells at their reset outputs), which the testmode, p1db, function and wake decks
+simulate because rst_n stays low through them and the switching register cost four fifths
+of each step.
 `doc/` has the datasheet, the production test, the model, the design review, the hand check,
 the crossings and a note for each design failure met so far. The plots `doc/model_*.png` are
 written by `make sweeps`, and the layout pictures `doc/layout_*.png` by `make pictures`
