@@ -360,7 +360,9 @@ capacitance. The difference raises the detector's ratio by as much, and the
 test-mode error moves up by 0.27 to 0.57 dB once extracted; the rest of that move was not
 split into its parts. It is much the same in every part, so the trim subtracts it with the
 mean reading error, which is taken from the extracted run. The tap-a reading
-falls with the path, from 7.3 to 3.6 mV at tt at the testmode bench's -25 dBm.
+falls with the path, from 7.3 to 3.6 mV at tt at the testmode bench's -25 dBm. Halving RL
+for the detector's offset range (design failure note 'Detector offset at the floor of its
+range') then took it to 2.03 mV (the trim bench at the reset code, CI run at commit @RUN@).
 
 Power-down and wake
 -------------------
