@@ -176,15 +176,16 @@ reads G_t again (the four readings above).
      - +0.2 dB
 
 The wait matters. When en falls, vdd_lna collapses within a microsecond, and the native's
-leakage then charges its 20 pF back up towards the settled level over tens of milliseconds,
-so the supply current falls slowly. At tt it is 8.0 uA 0.5 us after en falls, 0.66 uA at
-10 us, 0.34 uA at 100 us and 0.17 uA at 1 ms, against 0.005 uA settled. At 1 ms it
-is at most 0.84 uA (ss_hot) at any corner (power_down bench in the sign-off run of CI at commit
-@RUN@). The 1 uA limit, the typical bound of the row pd_current_tt, therefore screens a part in which a bias or
-a switch still conducts. The wake takes under 10 us (the wake row, -0.03 to +0.00 dB over the five
-corners). The second G_t catches a part whose start-up does not restart the reference, and a
-part whose register lost its code. The planted fault ``bias_startup_tied_off`` reads the gain
-39.7 to 43.9 dB low 10 us after en rises at the five corners (planted faults of the same run).
+leakage then charges its 20 pF back up towards the settled level over tens of milliseconds, so
+the supply current falls slowly. At tt it is 8.0 uA 0.5 us after en falls, 0.66 uA at 10 us,
+0.34 uA at 100 us and 0.17 uA at 1 ms, against 0.005 uA settled. At 1 ms it is at most 0.84 uA
+(ss_hot) at any corner (power_down bench in the sign-off run of CI at commit @RUN@). The 1 uA
+limit, the typical bound of the row pd_current_tt, therefore screens a part in which a bias or
+a switch still conducts. The wake takes under 10 us (the wake row, -0.03 to +0.00 dB over the
+five corners). The second G_t catches a part whose start-up does not restart the reference,
+and a part whose register lost its code. The planted fault ``bias_startup_tied_off`` reads the
+gain 39.7 to 43.9 dB low 10 us after en rises at the five corners (planted faults of the same
+run).
 
 What a failing part looks like
 ------------------------------
