@@ -114,10 +114,11 @@ core, the buffer's sink and the detector are off as well.
 
 When en falls, vdd_lna collapses within a microsecond, but the native's leakage then charges
 its 20 pF back towards the settled level over tens of milliseconds, so the supply current
-falls slowly. One millisecond after en falls it is 0.17 uA at tt and at most 0.84 uA (ss_hot), and
-settled it is 0.005 uA at tt and at most 0.40 uA (ss_hot). At ss the kit's model of one device
-in the decode, the hold buffer's pfet_01v8_hvt of W 0.42 um and L 0.5 um, reads about 0.4 uA
-of off current at 85 C, which sets the settled figure there.
+falls slowly. One millisecond after en falls it is 0.17 uA at tt and at most 0.84 uA (ss_hot),
+and settled it is 0.005 uA at tt and at most 0.40 uA (ss_hot). At ss the kit's model of one
+device in the decode, the hold buffer's pfet_01v8_hvt of W 0.42 um and L 0.5 um, reads about
+0.4 uA of off current at 85 C in a DC run of that device alone (2 pA at ff), which sets the
+settled figure there.
 
 When en rises, the start-up restarts the reference within about 0.1 us (a hand run of the
 bias block's bench at ff_hot), and vdd_lna follows the isolator's gate as it recharges through 110 kohm into 11 pF,
