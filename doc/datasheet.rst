@@ -103,7 +103,7 @@ runs. Nothing in either change needs clk, and en may change at any time.
      - nothing; every block draws only leakage, and the trim register keeps its code
      - 0.17 uA at tt 1 ms after en falls (at most 0.84 uA), 0.005 uA settled
 
-The supply currents come from the CI run at commit @RUN@: the op bench for normal operation,
+The supply currents come from the CI run at commit e4f8317: the op bench for normal operation,
 the detector bench alone for what test mode adds, and the power_down bench.
 
 In power-down lna_ctrl drives pd high and pd_n low. The isolator then opens its filter
@@ -154,7 +154,7 @@ resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the sign-off run that CI made at commit @RUN@
+Every figure in this table comes from the sign-off run that CI made at commit e4f8317
 (``signoff run signoff/wilmatch_lna.toml``, five corners), at the reset code 3 of the trim.
 Every block is drawn and simulated extracted (Magic, capacitance only): the core, the
 isolator and the buffer with their fingers joined, the bias and the detector finger by
@@ -311,7 +311,7 @@ Curves
 ------
 
 These curves come from the model (``make sweeps`` at commit 6a9d0f2, every corner, at the
-reset code). In the CI run at commit @RUN@ the model agrees with the transistors within
+reset code). In the CI run at commit e4f8317 the model agrees with the transistors within
 0.34 dB on the gain at 2.4 GHz at every corner. The shaded band is 0.8 to 2.5 GHz, and the
 dashed line is the specification's limit.
 
@@ -359,7 +359,7 @@ From the same run, over 0.8 to 2.5 GHz:
 
 Every model figure in this table meets the specification's limits at every corner. Note that
 the model reads the gain 0.24 to 0.34 dB higher than the transistors (model bench in the CI
-run at commit @RUN@), and that its S11 at ss_hot above is 1.2 dB higher than the sp
+run at commit e4f8317), and that its S11 at ss_hot above is 1.2 dB higher than the sp
 bench's -12.18 dB in that run. ``make sweeps`` also writes a Touchstone file a corner into
 ``build/sweeps``, with S11 in 50 ohm and S21 as the gain into the 300 fF mixer input.
 
@@ -367,7 +367,7 @@ Layout
 ------
 
 All five blocks are drawn (Magic, one Tcl script a block), clean in DRC and LVS in their own
-configurations of the CI run at commit @RUN@, and simulated extracted in every row above.
+configurations of the CI run at commit e4f8317, and simulated extracted in every row above.
 The pictures come from ``make pictures``.
 
 .. list-table::
@@ -405,7 +405,7 @@ corners and must come up, while the slow corners come down by a few tenths. The 
 volatile: the register powers up unknown, rst_n loads the reset code, and the system must
 write the code that the tester stored after every power-up and every reset.
 
-R_F at each code (trim_dac bench in the CI run at commit @RUN@, the core extracted; at 2.4
+R_F at each code (trim_dac bench in the CI run at commit e4f8317, the core extracted; at 2.4
 GHz, R_F is the series element of the bank's pi equivalent):
 
 .. list-table::
@@ -525,14 +525,14 @@ GHz, at 14.26 dB, midway between the highest ratio at code 0 (ss_cold, 14.507 dB
 lowest at code 15 (ff_hot, 14.007 dB). Those two figures come from the trim_ends bench at the
 five corners with every block extracted (``signoff sim`` at commit b1ac1ea, the run named
 beside the trim's constants in ``measure/trim.py``), because CI runs trim_ends only at the
-corners of its rows. The trim bench of the CI run at commit @RUN@ reads the same two
+corners of its rows. The trim bench of the CI run at commit e4f8317 reads the same two
 ratios, 14.51 and 14.01 dB, at the codes it keeps there. The search is the production test's
 (document Production test) and reads the detector alone. It subtracts a mean reading error
 of +0.066 dB from each reading and takes its first step from the model's 0.124 dB a code at
 tt, both from runs with every block extracted. In the trim bench its readings at a written
 code simulate the decode with its flip-flops as tie cells holding that code, as the readings
 at the reset code do, and the clocked write through the register is simulated for the code
-it keeps. It lands as below (trim bench in the CI run at commit @RUN@), with the
+it keeps. It lands as below (trim bench in the CI run at commit e4f8317), with the
 specification's gain at 2.4 GHz beside it.
 
 .. list-table::
@@ -635,7 +635,7 @@ Register interface
    * - Timing (OpenROAD flow, slow and fast, 5% derate)
      - setup slack 3.91 ns, hold slack 0.15 ns
 
-Every figure in this section comes from the same CI run at commit @RUN@, except where it
+Every figure in this section comes from the same CI run at commit e4f8317, except where it
 names another run.
 
 Test mode
@@ -645,7 +645,7 @@ With tm_en high the detector is on and tm_sel picks its tap. The tester applies 
 tone at 2.4 GHz, reads det_out with the tone on and off at tap a (rf_in) and at tap b
 (rf_out), and takes the test-mode gain as 10 log10 of the rise at tap b over the rise at tap a.
 The rise is 1.05 to 2.86 mV at tap a and 19.7 to 82.3 mV at tap b over the fifty runs of
-the testmode bench in the CI run at commit @RUN@, and the test-mode error spans from
+the testmode bench in the CI run at commit e4f8317, and the test-mode error spans from
 -0.12 to +0.29 dB. With every block extracted, the path from each tap to the squarer's gate
 loses 6.45 to 7.61 dB at 2.4 GHz at tap a and 6.19 to 7.45 dB at tap b in those runs, the
 least at ss_cold and the most at ff_hot. The document Production test gives the procedure, the

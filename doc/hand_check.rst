@@ -77,7 +77,7 @@ The input network is the 50 ohm source, the pad (350 fF with 16 fF of detector t
 g_m1 into drain1, M2 as g_m2 from drain1 to out, the two g_ds, and R_F from out to the gate.
 Solving these six nodes at each frequency gives the input impedance and the voltage at out.
 The buffer gain is taken from its own bench at tt (0.88 at 0.8 GHz, 0.86 at 2.5 GHz), so the
-hand gain is 2 |v_out| times the buffer gain for a 1 V EMF.
+hand gain is 2 \|v_out\| times the buffer gain for a 1 V EMF.
 
 At low frequency Eq. 1 gives R_in = (R_F + R'_L) / (1 + g_m R'_L) with R'_L = R_L || r_o,P
 || R_cas = 95 ohm, which is 38 ohm. We put R_in below 50 ohm on purpose: over the band the
@@ -362,7 +362,7 @@ split into its parts. It is much the same in every part, so the trim subtracts i
 mean reading error, which is taken from the extracted run. The tap-a reading
 falls with the path, from 7.3 to 3.6 mV at tt at the testmode bench's -25 dBm. Halving RL
 for the detector's offset range (design failure note 'Detector offset at the floor of its
-range') then took it to 2.03 mV (the trim bench at the reset code, CI run at commit @RUN@).
+range') then took it to 2.03 mV (the trim bench at the reset code, CI run at commit e4f8317).
 
 Power-down and wake
 -------------------

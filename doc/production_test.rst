@@ -64,7 +64,7 @@ Readings
 --------
 
 At the reset code a healthy part reads as below. These are the trim bench's readings at code
-3 without mismatch, in the sign-off run that CI made at commit @RUN@ with every block
+3 without mismatch, in the sign-off run that CI made at commit e4f8317 with every block
 extracted. Each DC reading should be good to 10 uV, which keeps the tester's own error on G_t
 under 0.1 dB at the smallest tap-a rise (1.23 mV at ff_hot, with the two tap-a readings off by
 10 uV in opposite directions).
@@ -109,7 +109,7 @@ Pass limits
 The specification asks for a gain of at least 10 dB over the whole band, as 2 v(rf_out) /
 EMF, while the tester measures the ratio of rf_out to rf_in at 2.4 GHz only, and it does so
 at the reset code, before the trim. The lower limit on G_t is therefore built from two parts,
-both from the sign-off run that CI made at commit @RUN@:
+both from the sign-off run that CI made at commit e4f8317:
 
 - The offset Δ from the ratio to the specification's gain, the lowest over 0.8 to 2.5 GHz,
   at the reset code. It includes the input match and the fall of the gain across the band:
@@ -179,7 +179,7 @@ The wait matters. When en falls, vdd_lna collapses within a microsecond, and the
 leakage then charges its 20 pF back up towards the settled level over tens of milliseconds, so
 the supply current falls slowly. At tt it is 8.0 uA 0.5 us after en falls, 0.66 uA at 10 us,
 0.34 uA at 100 us and 0.17 uA at 1 ms, against 0.005 uA settled. At 1 ms it is at most 0.84 uA
-(ss_hot) at any corner (power_down bench in the sign-off run of CI at commit @RUN@). The 1 uA
+(ss_hot) at any corner (power_down bench in the sign-off run of CI at commit e4f8317). The 1 uA
 limit, the typical bound of the row pd_current_tt, therefore screens a part in which a bias or
 a switch still conducts. The wake takes under 10 us (the wake row, -0.03 to +0.00 dB over the
 five corners). The second G_t catches a part whose start-up does not restart the reference,
@@ -195,7 +195,7 @@ fault with R_F's base at half its length is an example. The model's gain at 2.4 
 from 15.86 to 13.15 dB at tt, and the transistors' from 15.57 to 12.86 dB (model bench at tt
 on the patched copy, commit 6a9d0f2). Such a part still passes the tester, while in
 simulation it missed the noise figure at ss_hot (4.79 dB against 4.5 dB, the planted faults
-of the CI run at commit @RUN@). The test mode screens gain, not noise.
+of the CI run at commit e4f8317). The test mode screens gain, not noise.
 
 The other signatures below are worked from the circuit and have not been simulated. A core
 with no bias (an open ibp, a stuck start-up) should read a G_t near or below 0 dB. A
@@ -215,11 +215,11 @@ and takes at most three readings:
 1. Estimate the ratio as r = G_t - E, with E = +0.066 dB, the mean of G_t less the ratio at
    code 3 over ten mismatch samples at each of the five corners (testmode bench, ``signoff
    sim`` at commit ebdf332, every block extracted, with the detector's RL halved). The fifty
-   testmode runs of the CI run at commit @RUN@ give the same mean, +0.066 dB.
+   testmode runs of the CI run at commit e4f8317 give the same mean, +0.066 dB.
 2. Take the first step from the model: c1 = 3 - round((r - T) / s), with T = 14.26 dB and s =
    0.124 dB a code, held within 0 to 15. T is taken in the Gain trim section of the document
    datasheet, and s is the model bench's step at tt (``signoff sim`` at commit b1ac1ea, and
-   0.124 dB again in the CI run at commit @RUN@). If c1 is 3, stop.
+   0.124 dB again in the CI run at commit e4f8317). If c1 is 3, stop.
 3. Write c1: rst_n high, trim_d = c1 and trim_we high across one rising edge of clk at no
    more than 50 MHz, every input changed on a falling edge. Wait at least 1 us and read G_t
    again (the four readings of steps 1 to 4 above).
@@ -268,7 +268,7 @@ and takes at most three readings:
      - 14.15 dB
      - -0.25 dB
 
-These runs come from the trim bench in the CI run at commit @RUN@, which does exactly these
+These runs come from the trim bench in the CI run at commit e4f8317, which does exactly these
 steps on the whole circuit at each corner, every block extracted. Its readings at a written
 code simulate the decode with its flip-flops as tie cells holding that code, as the readings
 at the reset code do, and the clocked write through the register is simulated for the code

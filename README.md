@@ -33,8 +33,8 @@ in lna_ctrl to a bank of switched legs beside R_F inside lna_core, and raises R_
 
 ## Results
 
-Every figure below was made by the sign-off run that CI made at commit @RUN@ (`.ci/run` on
-a clean clone with an empty HOME, @WALL@ s on 8 cores, @CPU@ CPU-minutes), which runs
+Every figure below was made by the sign-off run that CI made at commit e4f8317 (`.ci/run` on
+a clean clone with an empty HOME, 1649 s on 8 cores, 146.4 CPU-minutes), which runs
 `signoff run` on every configuration. All five analog blocks are drawn and simulated
 extracted together (Magic, capacitance only; the fingers of the core, isolator and buffer
 joined by `make merged`, the bias and detector finger by finger), and the test-mode decode and
@@ -181,32 +181,35 @@ routed netlist into `build/spice/lna_ctrl.spice` of kit cells for the whole-circ
 
 `.ci/run` builds everything from source, runs pytest and the Icarus bench, then `signoff run`
 on every configuration, and prints its wall time and the CPU time of everything it ran. The
-run at commit cdd099d took 1579 s on 8 cores and 141.7 CPU-minutes, within the 150 CPU-minutes
+run at commit e4f8317 took 1649 s on 8 cores and 146.4 CPU-minutes, within the 150 CPU-minutes
 that a 2-core machine can spend in CI's 120 minutes. Where the benches' time goes, from the
 file times of their run folders in that run (each run is one ngspice thread, so its time
 under the 8-way load is close to its CPU time):
 
 | bench | runs | minutes in all | slowest run | time-out |
 |---|---|---|---|---|
-| trim (five corners, ten samples at ff_cold and ten at ss_cold) | 25 | 41.9 | 136 s | 15 min |
-| testmode | 50 | 30.1 | 40 s | 30 min |
-| detector | 25 | 24.0 | 66 s | 30 min |
-| model | 5 | 13.9 | 178 s | 8 min |
-| startup | 5 | 9.1 | 117 s | 8 min |
-| function | 5 | 5.9 | 77 s | 30 min |
-| p1db | 1 | 3.5 | 212 s | 30 min |
-| op | 15 | 2.1 | 10 s | 30 min |
-| trim_ends | 2 | 1.4 | 46 s | 10 min |
-| every other bench | 57 | 3.7 | 18 s | 30 min |
+| trim (five corners, ten samples at ff_cold and ten at ss_cold) | 25 | 45.6 | 143 s | 15 min |
+| testmode | 50 | 31.7 | 45 s | 30 min |
+| detector | 25 | 20.2 | 56 s | 30 min |
+| model | 5 | 6.6 | 87 s | 8 min |
+| startup | 5 | 5.6 | 76 s | 8 min |
+| wake | 5 | 4.6 | 60 s | 8 min |
+| p1db | 1 | 3.7 | 224 s | 30 min |
+| op | 15 | 2.4 | 11 s | 30 min |
+| function | 5 | 2.1 | 29 s | 30 min |
+| power_down | 5 | 1.6 | 24 s | 30 min |
+| trim_ends | 2 | 1.4 | 47 s | 10 min |
+| every other bench | 57 | 3.2 | 19 s | 30 min |
 
-The rest is the build (the OpenROAD flow, about 2 minutes), the drawn blocks' DRC, LVS and
+The rest is the build (the OpenROAD flow, about 3 minutes), the drawn blocks' DRC, LVS and
 extraction, pytest and the planted faults. The detector is simulated finger by finger, which
 makes it the slowest block in the testmode and detector benches; joining its fingers as the
 other arrays are would share one mismatch draw between a mirror's two fingers, and that
 failed two mismatch rows (design failure note 'Detector's fingers joined for speed fail two
-mismatch rows'). The trim's readings simulate the decode with its flip-flops as tie cells at
-the code being read, and the detector bench's runs last 100 ns, which together took the run
-from 174 to 142 CPU-minutes.
+mismatch rows'). The power-down benches came with savings elsewhere: the function and wake
+decks simulate the held decode, the startup and wake decks pace their windows with a sine
+instead of breakpoints, and the model's detector deck reads shorter runs. The first whole run
+with power-down, at commit 1a7f8e0, took 150.4 CPU-minutes before the last of these.
 
 ## Using it
 
