@@ -286,7 +286,7 @@ tap a. The rows are judged with en high; the power-down rows take en low and bac
    * - Gain 10 us after en rises, less the settled gain
      - within 0.5 dB
      - -0.03 dB (ss_hot)
-     - -0.01 dB
+     - -0.005 dB
      - +0.00 dB (ff_hot)
      - whole circuit
 

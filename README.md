@@ -69,7 +69,7 @@ Power-down, with the project's own rows:
 |---|---|---|---|
 | supply current 1 ms after en falls | at most 10 uA; 1 uA at tt | 0.17 uA | 0.84 uA (ss_hot) |
 | supply current with en low, settled (printed) | | 0.005 uA | 0.40 uA (ss_hot) |
-| gain 10 us after en rises, less the settled gain | within 0.5 dB | -0.01 dB | -0.03 dB (ss_hot) |
+| gain 10 us after en rises, less the settled gain | within 0.5 dB | -0.005 dB | -0.03 dB (ss_hot) |
 | sel_a, sel_b and det_en with en low and tm_en, tm_sel high | at most 0.1 V | 5 nV | 65 nV (ff_hot) |
 
 The gain trim on R_F, with the project's own rows:
