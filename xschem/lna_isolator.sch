@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l13 lab=pd}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l14 lab=rt}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l15 lab=vdd}
-T {W 2 L 0.5 opens R1 at vdd: about 7 kohm on at ss_cold, 3 % of R1, so the wake time constant barely moves; L 0.5 keeps it tight off with 1.8 V across it} 60 620 0 0 0.3 0.3 {}
+T {W 2 L 0.5 opens R1 at vdd: about 7 kohm on at ss_cold by hand, 6 % of R1, so the wake time constant moves little; L 0.5 keeps it tight off with 1.8 V across it} 60 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l16 lab=gate}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l17 lab=pd}
