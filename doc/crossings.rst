@@ -10,6 +10,10 @@ NMOS with fast PMOS and the reverse, at 1.62 V, -40 C and 85 C, nominal passives
 the extra corners of ``signoff/crossings/crossings.toml``, which includes the main
 configuration.
 
+These tables predate power-down. Since their run, the isolator's R1 and the detector's RL
+were halved and the power-down switches added, and ``make crossings`` has not been run again,
+so the detector's figures here are those of RL at 41 kohm.
+
 The run is ``make crossings``, which runs the shortest bench of each block at all seventeen
 corners (op, sp, ac, noise, psrr, the bias, buffer and detector benches, and trim_dac), with
 the mismatch samples of the rows that have them. The table below is that run at commit
