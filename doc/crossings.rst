@@ -10,17 +10,18 @@ NMOS with fast PMOS and the reverse, at 1.62 V, -40 C and 85 C, nominal passives
 the extra corners of ``signoff/crossings/crossings.toml``, which includes the main
 configuration.
 
-These tables predate power-down. Since their run, the isolator's R1 and the detector's RL
-were halved and the power-down switches added, and ``make crossings`` has not been run again,
-so the detector's figures here are those of RL at 41 kohm.
-
 The run is ``make crossings``, which runs the shortest bench of each block at all seventeen
 corners (op, sp, ac, noise, psrr, the bias, buffer and detector benches, and trim_dac), with
 the mismatch samples of the rows that have them. The table below is that run at commit
-248a060, with every block drawn and extracted: the core, isolator and buffer with their
+7f6a2ed, after power-down (the isolator's R1 and the detector's RL halved, the power-down
+switches added), with every block drawn and extracted: the core, isolator and buffer with their
 fingers joined, the bias and detector finger by finger, and the decode's kit cells from the
 kit's layouts. The block configurations' own benches (``signoff/lna_core.toml`` and the
-others) were not run at the crossings; the whole circuit's benches cover them there.
+others) were not run at the crossings; the whole circuit's benches cover them there. The
+amplifier's columns read as in the run at commit 248a060 before power-down, to the printed
+digits, except the noise figure at tt, 1.62 V, 85 C (3.91 against 3.98 dB) and S11 at sf,
+-40 C. The detector's columns moved with RL: tap a about halves, and the law and the
+settling come out slightly better.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +49,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 269
      - 456
      - 387
-     - 0.11
+     - 0.09
      - 0.000
-     - 1.4
+     - 0.79
    * - ss, 1.62 V, 85 C, low R and C
      - 13.84
      - -17.44
@@ -62,8 +63,8 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 524
      - 359
      - 0.11
-     - 0.006
-     - 1.0
+     - 0.000
+     - 0.58
    * - ss, 1.98 V, -40 C, high R and C
      - 16.91
      - -14.62
@@ -74,9 +75,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 243
      - 769
      - 423
-     - 0.24
+     - 0.22
      - 0.000
-     - 3.0
+     - 1.69
    * - ff, 1.98 V, 85 C, high R and C
      - 15.76
      - -18.87
@@ -87,9 +88,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 299
      - 960
      - 348
-     - 0.15
-     - 0.010
-     - 2.5
+     - 0.13
+     - 0.002
+     - 1.48
    * - ff, 1.62 V, 85 C, high R and C
      - 14.78
      - -15.40
@@ -100,9 +101,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 304
      - 680
      - 292
-     - 0.18
-     - 0.005
-     - 2.3
+     - 0.17
+     - 0.002
+     - 1.35
    * - ff, 1.98 V, -40 C, high R and C
      - 16.58
      - -18.82
@@ -113,9 +114,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 237
      - 890
      - 379
-     - 0.29
-     - 0.008
-     - 3.6
+     - 0.27
+     - 0.000
+     - 2.14
    * - ff, 1.98 V, 85 C, low R and C
      - 13.89
      - -16.91
@@ -127,12 +128,12 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 910
      - 378
      - 0.07
-     - 0.013
-     - 1.4
+     - 0.000
+     - 0.81
    * - tt, 1.62 V, 85 C
      - 14.77
      - -16.28
-     - 3.98
+     - 3.91
      - 26.1
      - 0.821
      - 12.3
@@ -140,11 +141,11 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 604
      - 324
      - 0.17
-     - 0.007
-     - 1.6
+     - 0.003
+     - 0.92
    * - sf, 1.62 V, -40 C
      - 15.20
-     - -18.25
+     - -18.24
      - 2.54
      - 28.1
      - 0.829
@@ -152,9 +153,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 221
      - 623
      - 311
-     - 0.21
-     - 0.013
-     - 2.4
+     - 0.19
+     - 0.000
+     - 1.36
    * - sf, 1.62 V, 85 C
      - 14.94
      - -17.93
@@ -165,9 +166,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 312
      - 694
      - 280
-     - 0.14
-     - 0.018
-     - 1.7
+     - 0.15
+     - 0.000
+     - 0.97
    * - fs, 1.62 V, -40 C
      - 15.18
      - -15.00
@@ -178,9 +179,9 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 273
      - 438
      - 400
-     - 0.14
-     - 0.005
-     - 2.0
+     - 0.12
+     - 0.000
+     - 1.10
    * - fs, 1.62 V, 85 C
      - 14.41
      - -14.58
@@ -192,17 +193,17 @@ others) were not run at the crossings; the whole circuit's benches cover them th
      - 514
      - 367
      - 0.14
-     - 0.008
-     - 1.5
+     - 0.004
+     - 0.84
 
 Every binding row of the specification holds at every crossing, with the least margins at
 slow and hot against low passives (NF 4.14 dB, gain 13.84 dB) and, at the locked corners, at
 ff_hot (gain 13.04 dB, rejection 25.2 dB). The buffer's gain is least at ff_hot (0.792) and
-the detector's square law holds within 0.29 dB everywhere. With mismatch, the detector's law
-reads at most 0.27 dB at tt and ss_hot and 0.29 dB at fs, -40 C, the row kept for that corner
+the detector's square law holds within 0.27 dB everywhere. With mismatch, the detector's law
+reads at most 0.24 dB at tt and ss_hot and 0.27 dB at fs, -40 C, the row kept for that corner
 (0.81 dB before the detector was resized; section Mixed corners below).
 
-Three of the project's own rows miss:
+Three of the project's own rows miss, as they did before power-down:
 
 - ``op_pmos`` reads 438 mV at fs, 1.62 V, -40 C and 456 mV at ss, 1.62 V, -40 C with low
   resistors and capacitors, against its bound of 480 mV. The bound is the PMOS source's
@@ -215,9 +216,11 @@ Three of the project's own rows miss:
 - ``trim_step_error_rf`` reads 0.70 LSB at fs, 1.62 V, -40 C against 0.5 LSB: one step of R_F
   at 2.4 GHz departs from the mean step by 0.70 of it, where the same step at 1 MHz departs by
   0.27. The bank stays monotonic there. The cause has not been run down; it is listed in
-  ``signoff/pending`` (``crossing_trim_step_rf_fs_cold``).
-- ``detector_tap_a`` reads 1.0 to 3.6 mV against 5 mV, as it does at the locked corners; it is
-  pending with its three attempts (design failure note on the detector reading).
+  ``signoff/pending`` (``crossing_trim_step_rf_fs_cold``). After power-down it also reads
+  0.505 LSB at ff, 1.62 V, 85 C with high resistors and capacitors, where it met 0.5 LSB
+  before (``crossing_trim_step_rf_ff_hot_highrc``).
+- ``detector_tap_a`` reads 0.58 to 2.14 mV against 5 mV, as it does at the locked corners; it
+  is pending with its three attempts (design failure note on the detector reading).
 
 The NF stretch row (3.5 dB) is missed at eight of the seventeen corners, worst 4.14 dB.
 
@@ -288,8 +291,9 @@ Trim DAC at the crossings
 
 This section is the history of the bias trim's current DAC, lna_trim, which the trim of R_F
 has since replaced. The bench ``trim_dac`` now steps the R_F bank in lna_core, and the run
-at commit 248a060 above includes it: monotonic at all seventeen corners, step error at 1 MHz
-0.27 to 0.42 LSB, at 2.4 GHz 0.34 to 0.70 LSB (the miss at fs, -40 C).
+at commit 7f6a2ed above includes it: monotonic at all seventeen corners, step error at 1 MHz
+0.27 to 0.42 LSB, at 2.4 GHz 0.34 to 0.70 LSB (the misses at fs, -40 C and at ff, 1.62 V,
+85 C with high resistors and capacitors).
 
 lna_trim joined later, and its shortest bench, ``trim_dac``, was run once at all thirteen
 corners (``signoff sim signoff/crossings/crossings.toml trim_dac`` at commit df030c0, the

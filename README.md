@@ -104,26 +104,27 @@ at most 0.17 dB (design failure note 'Bias trim replaced by a trim of R_F').
 
 The drawn blocks also pass their own configurations in the same run (`signoff/lna_core.toml`,
 `lna_isolator.toml`, `lna_bias.toml`, `lna_buffer.toml` and `lna_detector.toml`, each `SIGNOFF
-PASS`): DRC and LVS clean, core gain from gate to out at 2.4 GHz 14.4 dB at ff_hot against
-14 dB, isolator rejection at 100 MHz 14.8 dB at ff_hot against 13 dB, ibp 71 to 137 uA against
-50 to 150 uA, the bias block's own power-down rows (ibp and its supply current under 0.1 uA
-with pd high, and ibp back over 50 uA 2 us after pd falls), the buffer's gain into 300 fF at
-2.5 GHz 0.792 at ff_hot against 0.78, and the detector's square law within 0.21 dB against
-0.5 dB. Every planted fault is caught: the isolator's native at L 0.5 um and its missing
-native marker (`lna_isolator.toml`); the start-up pull-up gated by pd_n instead of pd, which
-still wakes but draws current in power-down (`lna_bias.toml`); rf_out's strap drawn as a long
-detour, which LVS cannot see and the buffer's row catches (`lna_buffer.toml`); R_F's base at
-half its length (noise figure 4.79 dB at ss_hot), sel_a left ungated by tm_en, det_en left
-ungated by en, the register's reset code written as 1100, the gates of the bank's bit-2 and
-bit-3 switches swapped, and the start-up pull-up tied off, which leaves the amplifier without
-bias after a power-down (the wake row reads the gain 40 to 44 dB low; `wilmatch_lna.toml`). The crossings of the ranges beyond the
-locked corners, the mixed process corners included, are in `doc/crossings.rst` (`make
-crossings` at commit 248a060, every block extracted).
+PASS`): DRC and LVS clean, core gain from gate to out at 2.4 GHz 14.4 dB at ff_hot against 14
+dB, isolator rejection at 100 MHz 14.8 dB at ff_hot against 13 dB, ibp 71 to 137 uA against 50
+to 150 uA, the bias block's own power-down rows (ibp and its supply current under 0.1 uA with
+pd high, and ibp back over 50 uA 2 us after pd falls), the buffer's gain into 300 fF at 2.5
+GHz 0.792 at ff_hot against 0.78, and the detector's square law within 0.21 dB against 0.5 dB.
+Every planted fault is caught: the isolator's native at L 0.5 um and its missing native marker
+(`lna_isolator.toml`); the start-up pull-up gated by pd_n instead of pd, which still wakes but
+draws current in power-down (`lna_bias.toml`); rf_out's strap drawn as a long detour, which
+LVS cannot see and the buffer's row catches (`lna_buffer.toml`); R_F's base at half its length
+(noise figure 4.79 dB at ss_hot), sel_a left ungated by tm_en, det_en left ungated by en, the
+register's reset code written as 1100, the gates of the bank's bit-2 and bit-3 switches
+swapped, and the start-up pull-up tied off, which leaves the amplifier without bias after a
+power-down (the wake row reads the gain 40 to 44 dB low; `wilmatch_lna.toml`). The crossings
+of the ranges beyond the locked corners, the mixed process corners included, are in
+`doc/crossings.rst` (`make crossings` at commit 7f6a2ed, after power-down, every block
+extracted).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
 OPEN`, because one row stays unmet: the detector's reading of a 15 mV tone at rf_in stays
 under the plan's 5 mV floor (0.74 to 1.42 mV, halved with the detector's RL for its offset
-range), recorded out of reach after three attempts. `signoff/pending` lists it with two rows
+range), recorded out of reach after three attempts. `signoff/pending` lists it with three rows
 that miss at crossings outside the locked corners, and one on the plan's table of ports.
 
 `doc/datasheet.rst` gives the pins, the operating conditions, min, typ and max of every row,
