@@ -82,6 +82,21 @@ module lna_ctrl_tb;
         trim_we = 1'b0;
     endtask
 
+    // rst_n falls while a write of data is set up after writing code, with no edge to follow:
+    // the reset code must appear at once, and two clock edges must then write nothing
+    task automatic reset_in_write(input logic [3:0] code, input logic [3:0] data, input string when);
+        write(code);
+        trim_we = 1'b1;
+        trim_d = data;
+        #3 rst_n = 1'b0;
+        #1;
+        check_code(RESET_CODE, {"rst_n low ", when, ", no edge"});
+        count_unknown({"rst_n low ", when});
+        #16;
+        repeat (2) cycle();
+        check_code(RESET_CODE, {"write with rst_n low ", when});
+    endtask
+
     // pd and pd_n against a driven en. With en unknown or floating we only ask that the
     // decode stays off, which the callers check, because pd then has no right value.
     task automatic check_power(input string step);
@@ -278,18 +293,7 @@ module lna_ctrl_tb;
         repeat (2) cycle();
         check_code(4'b1001, "hold with trim_d unknown");
 
-        // rst_n falls in the middle of a write, with the data set up and no edge to follow.
-        // The reset code must appear at once, and the clock then writes nothing.
-        write(4'b1111);
-        trim_we = 1'b1;
-        trim_d = 4'b0011;
-        #3 rst_n = 1'b0;
-        #1;
-        check_code(RESET_CODE, "rst_n low in a write, no edge");
-        count_unknown("rst_n low in a write");
-        #16;
-        repeat (2) cycle();
-        check_code(RESET_CODE, "write with rst_n low");
+        reset_in_write(4'b1111, 4'b0011, "in a write");
 
         // released half way through a period: still two edges of reset
         #12 rst_n = 1'b1;
@@ -326,16 +330,7 @@ module lna_ctrl_tb;
         // rst_n low forces the reset code with en low too, and the release with en low
         // runs the same two edges of synchronizer before a write lands
         power(1'b0);
-        write(4'b1100);
-        trim_we = 1'b1;
-        trim_d = 4'b1111;
-        #3 rst_n = 1'b0;
-        #1;
-        check_code(RESET_CODE, "rst_n low with en low, no edge");
-        count_unknown("rst_n low with en low");
-        #16;
-        repeat (2) cycle();
-        check_code(RESET_CODE, "write with rst_n and en low");
+        reset_in_write(4'b1100, 4'b1111, "with en low");
         power(1'b1);
         check_code(RESET_CODE, "en rises in reset");
         power(1'b0);
