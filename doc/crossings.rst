@@ -21,7 +21,10 @@ others) were not run at the crossings; the whole circuit's benches cover them th
 amplifier's columns read as in the run at commit 248a060 before power-down, to the printed
 digits, except the noise figure at tt, 1.62 V, 85 C (3.91 against 3.98 dB) and S11 at sf,
 -40 C. The detector's columns moved with RL: tap a about halves, and the law and the
-settling come out slightly better.
+settling come out slightly better. The rf_out column, the DC level at the mixer input, comes
+from the op bench alone run again at commit db9666e (``signoff sim
+signoff/crossings/crossings.toml op``), whose circuit is the one at 7f6a2ed. That run reads
+the supply, M1 and PMOS columns to the printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -33,6 +36,7 @@ settling come out slightly better.
      - Rejection (dB)
      - Buffer gain
      - Supply (mA)
+     - rf_out DC (V)
      - M1 V_DS (mV)
      - PMOS V_SD (mV)
      - Native drop (mV)
@@ -46,6 +50,7 @@ settling come out slightly better.
      - 28.2
      - 0.831
      - 10.5
+     - 0.376
      - 269
      - 456
      - 387
@@ -59,6 +64,7 @@ settling come out slightly better.
      - 26.6
      - 0.836
      - 13.6
+     - 0.515
      - 371
      - 524
      - 359
@@ -72,6 +78,7 @@ settling come out slightly better.
      - 29.9
      - 0.838
      - 10.8
+     - 0.392
      - 243
      - 769
      - 423
@@ -85,6 +92,7 @@ settling come out slightly better.
      - 26.4
      - 0.821
      - 14.3
+     - 0.574
      - 299
      - 960
      - 348
@@ -98,6 +106,7 @@ settling come out slightly better.
      - 25.3
      - 0.797
      - 11.5
+     - 0.527
      - 304
      - 680
      - 292
@@ -111,6 +120,7 @@ settling come out slightly better.
      - 29.0
      - 0.851
      - 12.1
+     - 0.442
      - 237
      - 890
      - 379
@@ -124,6 +134,7 @@ settling come out slightly better.
      - 26.2
      - 0.817
      - 18.7
+     - 0.598
      - 318
      - 910
      - 378
@@ -137,6 +148,7 @@ settling come out slightly better.
      - 26.1
      - 0.821
      - 12.3
+     - 0.511
      - 337
      - 604
      - 324
@@ -150,6 +162,7 @@ settling come out slightly better.
      - 28.1
      - 0.829
      - 10.4
+     - 0.371
      - 221
      - 623
      - 311
@@ -163,6 +176,7 @@ settling come out slightly better.
      - 25.6
      - 0.827
      - 12.9
+     - 0.507
      - 312
      - 694
      - 280
@@ -176,6 +190,7 @@ settling come out slightly better.
      - 27.8
      - 0.819
      - 9.0
+     - 0.382
      - 273
      - 438
      - 400
@@ -189,12 +204,19 @@ settling come out slightly better.
      - 26.2
      - 0.816
      - 11.6
+     - 0.514
      - 362
      - 514
      - 367
      - 0.14
      - 0.004
      - 0.84
+
+Over all seventeen corners without mismatch, rf_out sits from 0.358 V (ss_cold) to 0.598 V
+and the supply draws 7.96 mA (ss_cold) to 18.7 mA, both highest at ff, 1.98 V, 85 C with low
+resistors and capacitors. The five locked corners alone end at 0.546 V and 15.92 mA.
+The op bench runs mismatch at ss_cold only, where the ten samples of the same run read
+rf_out from 0.324 to 0.392 V and the supply from 7.64 to 8.13 mA.
 
 Every binding row of the specification holds at every crossing, with the least margins at
 slow and hot against low passives (NF 4.14 dB, gain 13.84 dB) and, at the locked corners, at

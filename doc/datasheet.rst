@@ -26,7 +26,7 @@ Pins
        external 3.0 nH series inductor
    * - rf_out
      - output
-     - DC 0.36 to 0.55 V
+     - DC 0.36 to 0.60 V over the operating conditions, without mismatch (Modes)
      - to the mixer input, 300 fF; AC-coupled follower
    * - det_out
      - output
@@ -91,7 +91,7 @@ runs. Nothing in either change needs clk, and en may change at any time.
      - 1
      - 0
      - amplifier; the detector is off and both taps are open
-     - 12.73 mA at tt (7.96 to 15.92 mA)
+     - 12.73 mA at tt, 7.96 to 18.7 mA over the operating conditions, without mismatch
    * - Test
      - 1
      - 1
@@ -104,7 +104,11 @@ runs. Nothing in either change needs clk, and en may change at any time.
      - 0.17 uA at tt 1 ms after en falls (at most 0.84 uA), 0.005 uA settled
 
 The supply currents come from the CI run at commit e4f8317: the op bench for normal operation,
-the detector bench alone for what test mode adds, and the power_down bench.
+the detector bench alone for what test mode adds, and the power_down bench. The range in
+normal operation and the DC level of rf_out in the pin table are the op bench's over every
+crossing of the operating conditions, and both are highest at ff, 1.98 V, 85 C with low
+resistors and capacitors, outside the five sign-off corners (document Crossings). With
+mismatch, which the op bench runs at ss_cold only, rf_out sits as low as 0.32 V.
 
 In power-down lna_ctrl drives pd high and pd_n low. The isolator then opens its filter
 resistor at vdd and pulls the native's gate to vss, so vdd_lna falls and the native carries

@@ -13,7 +13,8 @@ Procedure
 The part is powered at 1.8 V and its RF input is driven from a 50 ohm source. rf_out stays
 on its mixer (or on a 300 fF load in a test socket). det_out is read by a DC meter with at
 least 1 Mohm input resistance and a 10 pF load at most. en is held high until the
-power-down step.
+power-down step. rst_n is pulsed low once after power-up, which loads the trim register's
+reset code 3 without a clock, and is then held high.
 
 .. list-table::
    :header-rows: 1
@@ -208,9 +209,9 @@ Trim
 ----
 
 After the pass and fail readings, the tester trims R_F from the same readings. The register
-in lna_ctrl holds code 3 after power-up or a pulse on rst_n, so the G_t above is G_t at code
-3. A higher code gives a higher R_F and a higher ratio. The search reads the detector alone
-and takes at most three readings:
+in lna_ctrl powers up unknown, and the pulse on rst_n at the start loads code 3, so the G_t
+above is G_t at code 3. A higher code gives a higher R_F and a higher ratio. The search
+reads the detector alone and takes at most three readings:
 
 1. Estimate the ratio as r = G_t - E, with E = +0.066 dB, the mean of G_t less the ratio at
    code 3 over ten mismatch samples at each of the five corners (testmode bench, ``signoff
@@ -220,9 +221,11 @@ and takes at most three readings:
    0.124 dB a code, held within 0 to 15. T is taken in the Gain trim section of the document
    datasheet, and s is the model bench's step at tt (``signoff sim`` at commit b1ac1ea, and
    0.124 dB again in the CI run at commit e4f8317). If c1 is 3, stop.
-3. Write c1: rst_n high, trim_d = c1 and trim_we high across one rising edge of clk at no
-   more than 50 MHz, every input changed on a falling edge. Wait at least 1 us and read G_t
-   again (the four readings of steps 1 to 4 above).
+3. Write c1 with rst_n high, clk at no more than 50 MHz and every input changed on a falling
+   edge. The register ignores trim_we until the third rising edge of clk after rst_n rises
+   (document datasheet, Register interface), so clk first gives two rising edges with
+   trim_we low, and trim_d = c1 with trim_we high is held across the third. Wait at least 1
+   us and read G_t again (the four readings of steps 1 to 4 above).
 4. Where G_t rose with the code, take the slope from the two readings, else keep s, and work
    out c2 in the same way. If c2 is neither code read so far, write it and read a third time.
 5. Keep the code whose G_t - E lies nearest T, write it, and store it: the register is

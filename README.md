@@ -119,7 +119,7 @@ swapped, and the start-up pull-up tied off, which leaves the amplifier without b
 power-down (the wake row reads the gain 40 to 44 dB low; `wilmatch_lna.toml`). The crossings
 of the ranges beyond the locked corners, the mixed process corners included, are in
 `doc/crossings.rst` (`make crossings` at commit 7f6a2ed, after power-down, every block
-extracted).
+extracted, with the op bench run again at commit db9666e for the DC level of rf_out).
 
 Only a `SIGNOFF PASS` from `signoff` is a sign-off. The main configuration ends `SIGNOFF
 OPEN`, because one row stays unmet: the detector's reading of a 15 mV tone at rf_in stays
